@@ -1,0 +1,51 @@
+"""Run a bench deck outside sign-off: the corner's models and every cell of spice/ go in front of it."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from .corners import ROOT, CornerError, header, resolve, run_ngspice
+
+
+def cells_text(extra=()):
+    """Every leaf cell of spice/, and the top with its controller bridges."""
+    parts = []
+    for path in sorted((ROOT / "spice").glob("*.spice")) + [Path(p) for p in extra]:
+        parts.append(f".include {path.resolve()}")
+    return "\n".join(parts) + "\n"
+
+
+def compose(deck_text, c, mismatch=False, seed=1):
+    lines = deck_text.splitlines()
+    title, body = lines[0], "\n".join(lines[1:])
+    return f"{title}\n{header(c, mismatch, seed)}{cells_text()}{body}\n"
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="run one bench deck at a corner, in its own folder")
+    ap.add_argument("deck")
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--vdd")
+    ap.add_argument("--temp")
+    ap.add_argument("--seed", type=int, default=0, help="mismatch sample; 0 runs without mismatch")
+    ap.add_argument("--dir", help="run folder (default build/run/DECK-CORNER)")
+    a = ap.parse_args(argv)
+    try:
+        c = resolve(a.corner, a.vdd, a.temp)
+    except CornerError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    deck = Path(a.deck)
+    workdir = Path(a.dir) if a.dir else ROOT / "build" / "run" / f"{deck.stem}-{a.corner}"
+    text = compose(deck.read_text(), c, mismatch=a.seed > 0, seed=max(a.seed, 1))
+    try:
+        log = run_ngspice(text, workdir)
+    except RuntimeError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 1
+    sys.stdout.write(log)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,2 @@
+.subckt bootstrap in out on vdd vss
+.ends bootstrap

@@ -1,0 +1,2 @@
+.subckt driver in out vrefp vss
+.ends driver

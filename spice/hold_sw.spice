@@ -1,0 +1,2 @@
+.subckt hold_sw sp sn holdb vrefp
+.ends hold_sw

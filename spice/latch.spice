@@ -1,0 +1,2 @@
+.subckt latch inp inn clk en outp outn vdd vss
+.ends latch

@@ -1,0 +1,2 @@
+.subckt preamp inp inn outp outn ibias en vdd vss
+.ends preamp

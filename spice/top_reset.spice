@@ -1,0 +1,2 @@
+.subckt top_reset xp xn rst vss
+.ends top_reset
