@@ -7,17 +7,20 @@ from pathlib import Path
 from .corners import ROOT, CornerError, header, resolve, run_ngspice
 
 
-def cells_text(extra=()):
-    """Every leaf cell of spice/, and the top with its controller bridges."""
-    parts = []
-    for path in sorted((ROOT / "spice").glob("*.spice")) + [Path(p) for p in extra]:
-        parts.append(f".include {path.resolve()}")
-    return "\n".join(parts) + "\n"
+# Included by the decks themselves, as under sign-off
+TOP_FILES = {"sar_adc.spice", "sar_ctrl_cosim.spice"}
+
+
+def cells_text():
+    """Every leaf cell of spice/, as sign-off puts them in front of a deck."""
+    paths = [p for p in sorted((ROOT / "spice").glob("*.spice")) if p.name not in TOP_FILES]
+    return "".join(f".include {p}\n" for p in paths)
 
 
 def compose(deck_text, c, mismatch=False, seed=1):
     lines = deck_text.splitlines()
     title, body = lines[0], "\n".join(lines[1:])
+    body = body.replace("$ROOT", str(ROOT))
     return f"{title}\n{header(c, mismatch, seed)}{cells_text()}{body}\n"
 
 
