@@ -36,7 +36,7 @@ def resolve(corner="tt", vdd=None, temp=None):
     elif corner in PROCESSES:
         c = dict(process=corner, vdd=1.80, temp=27, rescap=RESCAP_OF_PROCESS[corner])
     else:
-        raise CornerError(f"unknown corner '{corner}': use one of {', '.join(list(CORNERS) + list(PROCESSES))}")
+        raise CornerError(f"unknown corner '{corner}': use one of {', '.join(list(CORNERS) + [p for p in PROCESSES if p not in CORNERS])}")
     if vdd is not None:
         c["vdd"] = float(vdd)
     if temp is not None:
@@ -48,6 +48,20 @@ def resolve(corner="tt", vdd=None, temp=None):
     c["name"] = corner
     c["vrefp"] = VREFP
     return c
+
+
+def resolve_or_report(corner="tt", vdd=None, temp=None, note=""):
+    """resolve(), or None after printing why, for a command's exit code 2."""
+    try:
+        return resolve(corner, vdd, temp)
+    except CornerError as e:
+        print(f"error: {e}{note}", file=sys.stderr)
+        return None
+
+
+def from_environment():
+    """The corner that sign-off sets for a command bench (tt when run by hand)."""
+    return resolve_or_report(os.environ.get("SIGNOFF_CORNER", "tt"), os.environ.get("SIGNOFF_VDD"), os.environ.get("SIGNOFF_TEMP"))
 
 
 def pdk_combined():
@@ -122,10 +136,8 @@ def main(argv=None):
     ap.add_argument("--mismatch", action="store_true")
     ap.add_argument("--seed", type=int, default=1)
     a = ap.parse_args(argv)
-    try:
-        c = resolve(a.corner, a.vdd, a.temp)
-    except CornerError as e:
-        print(f"error: {e}", file=sys.stderr)
+    c = resolve_or_report(a.corner, a.vdd, a.temp)
+    if c is None:
         return 2
     sys.stdout.write(header(c, a.mismatch, a.seed))
     return 0

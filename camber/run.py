@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from .corners import ROOT, CornerError, header, resolve, run_ngspice
+from .corners import ROOT, header, resolve_or_report, run_ngspice
 
 
 # Included by the decks themselves, as under sign-off
@@ -33,10 +33,8 @@ def main(argv=None):
     ap.add_argument("--seed", type=int, default=0, help="mismatch sample; 0 runs without mismatch")
     ap.add_argument("--dir", help="run folder (default build/run/DECK-CORNER)")
     a = ap.parse_args(argv)
-    try:
-        c = resolve(a.corner, a.vdd, a.temp)
-    except CornerError as e:
-        print(f"error: {e}", file=sys.stderr)
+    c = resolve_or_report(a.corner, a.vdd, a.temp)
+    if c is None:
         return 2
     deck = Path(a.deck)
     workdir = Path(a.dir) if a.dir else ROOT / "build" / "run" / f"{deck.stem}-{a.corner}"

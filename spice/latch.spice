@@ -1,2 +1,74 @@
 .subckt latch inp inn clk en outp outn vdd vss
+* BEGIN SIZES
+* input pair: lvt because the inputs sit near 0.6 V; W*L = 5 um^2 for 7 mV offset sigma
+.param input_w=5
+.param input_l=1
+* tail: minimum L, decides 3 mV in 1 ns at tt and 2 ns at ss_cold
+.param tail_w=4
+.param tail_l=0.15
+* cross-coupled PMOS from the integrating nodes
+.param cross_p_w=2
+.param cross_p_l=0.15
+* cross-coupled NMOS to vss
+.param cross_n_w=1
+.param cross_n_l=0.15
+* reset switches: integrating and output nodes to vss
+.param reset_w=0.42
+.param reset_l=0.15
+* clock gate and buffers
+.param logic_n_w=0.42
+.param logic_p_w=0.84
+.param buffer_n_w=1
+.param buffer_p_w=2
+.param logic_l=0.15
+* output latch: NOR pull-ups are in series, so they are wider
+.param hold_n_w=0.42
+.param hold_p_w=1.68
+* END SIZES
+
+* CLOCK GATE
+* resetb is low while clk and en are both high
+XMnandp1 clock_nand clk vdd vdd sky130_fd_pr__pfet_01v8 w={logic_p_w} l={logic_l} nf=1 ad={logic_p_w*0.29} as={logic_p_w*0.29} pd={2*(logic_p_w+0.29)} ps={2*(logic_p_w+0.29)}
+XMnandp2 clock_nand en vdd vdd sky130_fd_pr__pfet_01v8 w={logic_p_w} l={logic_l} nf=1 ad={logic_p_w*0.29} as={logic_p_w*0.29} pd={2*(logic_p_w+0.29)} ps={2*(logic_p_w+0.29)}
+XMnandn1 clock_nand clk nand_mid vss sky130_fd_pr__nfet_01v8 w={logic_n_w} l={logic_l} nf=1 ad={logic_n_w*0.29} as={logic_n_w*0.29} pd={2*(logic_n_w+0.29)} ps={2*(logic_n_w+0.29)}
+XMnandn2 nand_mid en vss vss sky130_fd_pr__nfet_01v8 w={logic_n_w} l={logic_l} nf=1 ad={logic_n_w*0.29} as={logic_n_w*0.29} pd={2*(logic_n_w+0.29)} ps={2*(logic_n_w+0.29)}
+XMbufp1 clock clock_nand vdd vdd sky130_fd_pr__pfet_01v8 w={logic_p_w} l={logic_l} nf=1 ad={logic_p_w*0.29} as={logic_p_w*0.29} pd={2*(logic_p_w+0.29)} ps={2*(logic_p_w+0.29)}
+XMbufn1 clock clock_nand vss vss sky130_fd_pr__nfet_01v8 w={logic_n_w} l={logic_l} nf=1 ad={logic_n_w*0.29} as={logic_n_w*0.29} pd={2*(logic_n_w+0.29)} ps={2*(logic_n_w+0.29)}
+XMbufp2 resetb clock vdd vdd sky130_fd_pr__pfet_01v8 w={buffer_p_w} l={logic_l} nf=1 ad={buffer_p_w*0.29} as={buffer_p_w*0.29} pd={2*(buffer_p_w+0.29)} ps={2*(buffer_p_w+0.29)}
+XMbufn2 resetb clock vss vss sky130_fd_pr__nfet_01v8 w={buffer_n_w} l={logic_l} nf=1 ad={buffer_n_w*0.29} as={buffer_n_w*0.29} pd={2*(buffer_n_w+0.29)} ps={2*(buffer_n_w+0.29)}
+
+* STRONGARM
+* the lower input draws more current, so inn's side rises to set outp
+XMtail tail resetb vdd vdd sky130_fd_pr__pfet_01v8 w={tail_w} l={tail_l} nf=1 ad={tail_w*0.29} as={tail_w*0.29} pd={2*(tail_w+0.29)} ps={2*(tail_w+0.29)}
+XMinputp integrate_r inp tail vdd sky130_fd_pr__pfet_01v8_lvt w={input_w} l={input_l} nf=1 ad={input_w*0.29} as={input_w*0.29} pd={2*(input_w+0.29)} ps={2*(input_w+0.29)}
+XMinputn integrate_s inn tail vdd sky130_fd_pr__pfet_01v8_lvt w={input_w} l={input_l} nf=1 ad={input_w*0.29} as={input_w*0.29} pd={2*(input_w+0.29)} ps={2*(input_w+0.29)}
+XMcrosspr decide_r decide_s integrate_r vdd sky130_fd_pr__pfet_01v8 w={cross_p_w} l={cross_p_l} nf=1 ad={cross_p_w*0.29} as={cross_p_w*0.29} pd={2*(cross_p_w+0.29)} ps={2*(cross_p_w+0.29)}
+XMcrossps decide_s decide_r integrate_s vdd sky130_fd_pr__pfet_01v8 w={cross_p_w} l={cross_p_l} nf=1 ad={cross_p_w*0.29} as={cross_p_w*0.29} pd={2*(cross_p_w+0.29)} ps={2*(cross_p_w+0.29)}
+XMcrossnr decide_r decide_s vss vss sky130_fd_pr__nfet_01v8 w={cross_n_w} l={cross_n_l} nf=1 ad={cross_n_w*0.29} as={cross_n_w*0.29} pd={2*(cross_n_w+0.29)} ps={2*(cross_n_w+0.29)}
+XMcrossns decide_s decide_r vss vss sky130_fd_pr__nfet_01v8 w={cross_n_w} l={cross_n_l} nf=1 ad={cross_n_w*0.29} as={cross_n_w*0.29} pd={2*(cross_n_w+0.29)} ps={2*(cross_n_w+0.29)}
+XMresetir integrate_r resetb vss vss sky130_fd_pr__nfet_01v8 w={reset_w} l={reset_l} nf=1 ad={reset_w*0.29} as={reset_w*0.29} pd={2*(reset_w+0.29)} ps={2*(reset_w+0.29)}
+XMresetis integrate_s resetb vss vss sky130_fd_pr__nfet_01v8 w={reset_w} l={reset_l} nf=1 ad={reset_w*0.29} as={reset_w*0.29} pd={2*(reset_w+0.29)} ps={2*(reset_w+0.29)}
+XMresetdr decide_r resetb vss vss sky130_fd_pr__nfet_01v8 w={reset_w} l={reset_l} nf=1 ad={reset_w*0.29} as={reset_w*0.29} pd={2*(reset_w+0.29)} ps={2*(reset_w+0.29)}
+XMresetds decide_s resetb vss vss sky130_fd_pr__nfet_01v8 w={reset_w} l={reset_l} nf=1 ad={reset_w*0.29} as={reset_w*0.29} pd={2*(reset_w+0.29)} ps={2*(reset_w+0.29)}
+
+* OUTPUT LATCH
+* two inverters keep the held state's load off the decide nodes; one stage let the last
+* decision shift the next trip point by about 3 mV
+XMsensepr sense_rb decide_r vdd vdd sky130_fd_pr__pfet_01v8 w={logic_p_w} l={logic_l} nf=1 ad={logic_p_w*0.29} as={logic_p_w*0.29} pd={2*(logic_p_w+0.29)} ps={2*(logic_p_w+0.29)}
+XMsensenr sense_rb decide_r vss vss sky130_fd_pr__nfet_01v8 w={logic_n_w} l={logic_l} nf=1 ad={logic_n_w*0.29} as={logic_n_w*0.29} pd={2*(logic_n_w+0.29)} ps={2*(logic_n_w+0.29)}
+XMsenseps sense_sb decide_s vdd vdd sky130_fd_pr__pfet_01v8 w={logic_p_w} l={logic_l} nf=1 ad={logic_p_w*0.29} as={logic_p_w*0.29} pd={2*(logic_p_w+0.29)} ps={2*(logic_p_w+0.29)}
+XMsensens sense_sb decide_s vss vss sky130_fd_pr__nfet_01v8 w={logic_n_w} l={logic_l} nf=1 ad={logic_n_w*0.29} as={logic_n_w*0.29} pd={2*(logic_n_w+0.29)} ps={2*(logic_n_w+0.29)}
+XMsetpr set_r sense_rb vdd vdd sky130_fd_pr__pfet_01v8 w={logic_p_w} l={logic_l} nf=1 ad={logic_p_w*0.29} as={logic_p_w*0.29} pd={2*(logic_p_w+0.29)} ps={2*(logic_p_w+0.29)}
+XMsetnr set_r sense_rb vss vss sky130_fd_pr__nfet_01v8 w={logic_n_w} l={logic_l} nf=1 ad={logic_n_w*0.29} as={logic_n_w*0.29} pd={2*(logic_n_w+0.29)} ps={2*(logic_n_w+0.29)}
+XMsetps set_s sense_sb vdd vdd sky130_fd_pr__pfet_01v8 w={logic_p_w} l={logic_l} nf=1 ad={logic_p_w*0.29} as={logic_p_w*0.29} pd={2*(logic_p_w+0.29)} ps={2*(logic_p_w+0.29)}
+XMsetns set_s sense_sb vss vss sky130_fd_pr__nfet_01v8 w={logic_n_w} l={logic_l} nf=1 ad={logic_n_w*0.29} as={logic_n_w*0.29} pd={2*(logic_n_w+0.29)} ps={2*(logic_n_w+0.29)}
+* NOR set-reset pair: both inputs are low in reset, which holds the last decision
+XMnorpp1 norp_mid outn vdd vdd sky130_fd_pr__pfet_01v8 w={hold_p_w} l={logic_l} nf=1 ad={hold_p_w*0.29} as={hold_p_w*0.29} pd={2*(hold_p_w+0.29)} ps={2*(hold_p_w+0.29)}
+XMnorpp2 outp set_r norp_mid vdd sky130_fd_pr__pfet_01v8 w={hold_p_w} l={logic_l} nf=1 ad={hold_p_w*0.29} as={hold_p_w*0.29} pd={2*(hold_p_w+0.29)} ps={2*(hold_p_w+0.29)}
+XMnorpn1 outp outn vss vss sky130_fd_pr__nfet_01v8 w={hold_n_w} l={logic_l} nf=1 ad={hold_n_w*0.29} as={hold_n_w*0.29} pd={2*(hold_n_w+0.29)} ps={2*(hold_n_w+0.29)}
+XMnorpn2 outp set_r vss vss sky130_fd_pr__nfet_01v8 w={hold_n_w} l={logic_l} nf=1 ad={hold_n_w*0.29} as={hold_n_w*0.29} pd={2*(hold_n_w+0.29)} ps={2*(hold_n_w+0.29)}
+XMnornp1 norn_mid outp vdd vdd sky130_fd_pr__pfet_01v8 w={hold_p_w} l={logic_l} nf=1 ad={hold_p_w*0.29} as={hold_p_w*0.29} pd={2*(hold_p_w+0.29)} ps={2*(hold_p_w+0.29)}
+XMnornp2 outn set_s norn_mid vdd sky130_fd_pr__pfet_01v8 w={hold_p_w} l={logic_l} nf=1 ad={hold_p_w*0.29} as={hold_p_w*0.29} pd={2*(hold_p_w+0.29)} ps={2*(hold_p_w+0.29)}
+XMnornn1 outn outp vss vss sky130_fd_pr__nfet_01v8 w={hold_n_w} l={logic_l} nf=1 ad={hold_n_w*0.29} as={hold_n_w*0.29} pd={2*(hold_n_w+0.29)} ps={2*(hold_n_w+0.29)}
+XMnornn2 outn set_s vss vss sky130_fd_pr__nfet_01v8 w={hold_n_w} l={logic_l} nf=1 ad={hold_n_w*0.29} as={hold_n_w*0.29} pd={2*(hold_n_w+0.29)} ps={2*(hold_n_w+0.29)}
 .ends latch

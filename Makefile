@@ -1,0 +1,48 @@
+ROOT := $(CURDIR)
+PYTHON ?= python3
+CORNER ?= tt
+# the corner's own supply and temperature unless VDD or TEMP is given
+VDD ?=
+TEMP ?=
+
+.PHONY: all cosim tables size cdac stress-deck sim test unit review clean
+
+all: cosim
+
+include rtl/Makefile.inc
+
+cosim: ctrl-cosim
+
+# DEVICE TABLES AND SIZES
+# tables at tt, and at ss_cold where the switches' and the comparator's budgets bind
+tables:
+	$(PYTHON) -m camber.tables --corner tt
+	$(PYTHON) -m camber.tables --corner ss_cold
+
+size:
+	$(PYTHON) -m camber.size
+
+cdac:
+	$(PYTHON) -m camber.cdac_netlist
+
+stress-deck:
+	$(PYTHON) -m camber.stress_deck
+
+# WHOLE CONVERTER
+sim: cosim
+	$(PYTHON) -m camber.sim --corner $(CORNER) --vdd "$(VDD)" --temp "$(TEMP)"
+
+# CHECKS
+unit:
+	$(PYTHON) -m unittest discover -s tests -t . -p 'test_*.py'
+
+test: cosim unit ctrl-test
+	@status=0; signoff run signoff/camber-sar.toml || status=$$?; \
+	echo; echo "== signoff/pending =="; cat signoff/pending; exit $$status
+
+# DESIGN-REVIEW GUARDS, figures in docs/review.md
+review: cosim
+	$(PYTHON) -m camber.review
+
+clean:
+	rm -rf build spec

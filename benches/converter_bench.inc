@@ -1,0 +1,30 @@
+* Bench around sar_adc shared by the converter decks
+* The deck sets vd, rref, t_en (en rises) and t_cut, t_back, t_last (en falls, rises, falls; later than the run when unused).
+
+* SUPPLIES AND REFERENCE
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vref vref_source 0 {vrefp}
+Rref vref_source vrefp {rref}
+
+* INPUT: 0.6 V common mode, each side through 50 ohm
+Vinp vinp_source 0 {0.6 + vd/2}
+Vinn vinn_source 0 {0.6 - vd/2}
+Rinp vinp_source vinp 50
+Rinn vinn_source vinn 50
+
+* CLOCK, RESET, ENABLE
+Vclk clk 0 PULSE(0 {vdd} 10n 1n 1n 30.25n 62.5n)
+Vrstn rst_n 0 PWL(0 0 40n 0 41n {vdd})
+Ven en 0 PWL(0 0 {t_en} 0 {t_en + 1n} {vdd} {t_cut} {vdd} {t_cut + 1n} 0 {t_back} 0 {t_back + 1n} {vdd} {t_last} {vdd} {t_last + 1n} 0)
+
+* BIAS
+* The host keeps its 10 uA on while en or busy is high, and off otherwise.
+Bbias vdd ibias I=10u*min(1, max(0, (max(v(en), v(busy)) - 0.3*vdd)/(0.4*vdd)))
+
+Xadc vinp vinn vrefp ibias clk rst_n en code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done busy vdd vss sar_adc
+
+* CODE AS A VOLTAGE, for measurements only
+Bcode code 0 V=512*(v(code9)>0.5*vdd) + 256*(v(code8)>0.5*vdd) + 128*(v(code7)>0.5*vdd) + 64*(v(code6)>0.5*vdd)
++ + 32*(v(code5)>0.5*vdd) + 16*(v(code4)>0.5*vdd) + 8*(v(code3)>0.5*vdd) + 4*(v(code2)>0.5*vdd)
++ + 2*(v(code1)>0.5*vdd) + (v(code0)>0.5*vdd)

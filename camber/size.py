@@ -1,0 +1,108 @@
+"""make size: device sizes from the gm/ID and on-resistance tables and the plan's budgets, written into the cells."""
+
+import math
+import re
+import sys
+
+import numpy as np
+
+from .corners import ROOT, CORNERS
+from .tables import load, ron_w
+
+VDD_MIN = CORNERS["ss_cold"]["vdd"]
+VREFP = 1.2
+UNIT_FF_HIGH = 11.24  # cap_mim_m3_1 2 x 2 um at cap high
+CS_UNITS, SIDE_UNITS = 496, 1008
+A_VT_PFET_LVT = 10.9  # mV um, pfet_01v8_lvt threshold mismatch taken for the pair
+
+
+def ceil_to(value, step):
+    return round(math.ceil(value / step - 1e-9) * step, 3)
+
+
+def interp_at(table, column, key, value):
+    order = np.argsort(table[key])
+    return float(np.interp(value, table[key][order], table[column][order]))
+
+
+def top_reset():
+    r = 400 / 2  # half the 400 ohm budget, for x rising while tracking
+    w = ceil_to(ron_w("nfet_01v8", 0.15, VDD_MIN, "ss_cold") / r, 0.5)
+    return {"w_reset": (w, f"reset: {r:.0f} ohm at ss_cold from the on-resistance table, half the 400 ohm budget")}
+
+
+def hold_sw():
+    cs = CS_UNITS * UNIT_FF_HIGH * 1e-15
+    r = 3e-9 / cs / 2  # half of Ron*Cs <= 3 ns
+    w = ceil_to(ron_w("pfet_01v8_lvt", 0.35, VREFP, "ss_cold") / r, 1.0)
+    return {"w_hold": (w, f"hold: lvt at 1.2 V of Vsg, {r:.0f} ohm at ss_cold, half of Ron*Cs = 3 ns with Cs 5.6 pF")}
+
+
+def bootstrap():
+    r = 500 / 2
+    body = 1.5  # Ron rises with the source at 1.2 V in, against the table's source at vss
+    w = ceil_to(ron_w("nfet_01v8_lvt", 0.15, VDD_MIN, "ss_cold") * body / r, 0.5)
+    return {"w_switch": (w, f"switch: lvt, {r:.0f} ohm at ss_cold with 1.5x for body effect at 1.2 V in, half the 500 ohm budget")}
+
+
+def driver():
+    bit = 256 * UNIT_FF_HIGH * 1e-15 * (1 - 256 / SIDE_UNITS)  # MSB in series with the rest of its side
+    tau = 25e-9 / math.log(1024) / 2  # 1/4 LSB in 25 ns, half of it for the input edge and the wire
+    r = tau / bit
+    wn = ceil_to(ron_w("nfet_01v8", 0.15, VDD_MIN, "ss_cold") / r, 0.5)
+    wp = ceil_to(ron_w("pfet_01v8", 0.15, VREFP, "ss_cold") / r, 0.5)
+    reason = f"{r:.0f} ohm into the 256-unit bit ({bit * 1e12:.2f} pF) at ss_cold: 1/4 LSB in 25 ns with half the time spare"
+    return {"wn_msb": (wn, f"MSB pull-down: {reason}"), "wp_msb": (wp, f"MSB pull-up from vrefp: {reason}")}
+
+
+def preamp():
+    sigma_pair = 1.15  # mV; the rest of the 2 mV preamp budget is for loads and sources
+    length = 1.5
+    w_pair = ceil_to((A_VT_PFET_LVT / sigma_pair) ** 2 / length, 5.0)
+    pair = load("pfet_01v8_lvt", 1.0, "tt")
+    gm_id_pair = interp_at(pair, "gm_id", "id_per_w", 20e-6 / w_pair)
+    gain, split = 8.0, 8.0  # gain 8 at tt leaves 5 at ff_hot; the diode carries 1/8 of the branch
+    gm_id_load = gm_id_pair * split / gain
+    loads = load("nfet_01v8_lvt", 2.0, "tt")
+    id_per_w = interp_at(loads, "id_per_w", "gm_id", gm_id_load)
+    w_load = ceil_to(2.5e-6 / id_per_w, 0.5)
+    return {
+        "pair_w": (w_pair, f"pair: lvt, W*L = {w_pair * length:.0f} um^2 for {sigma_pair} mV threshold sigma"),
+        "load_w": (w_load, f"loads: lvt diodes at 2.5 uA and gm/ID {gm_id_load:.1f}, gain {gain:.0f} over a pair at gm/ID {gm_id_pair:.1f}"),
+    }
+
+
+RULES = {"top_reset": top_reset, "hold_sw": hold_sw, "bootstrap": bootstrap, "driver": driver, "preamp": preamp}
+
+
+def rewrite(text, sizes):
+    """Replace ruled parameters and their reason lines inside the cell's size block."""
+    start, end = text.index("* BEGIN SIZES\n"), text.index("* END SIZES")
+    block = text[start:end].splitlines(keepends=True)
+    for name, (value, reason) in sizes.items():
+        pattern = re.compile(rf"^\.param {name}=")
+        hits = [i for i, line in enumerate(block) if pattern.match(line)]
+        if len(hits) != 1:
+            raise RuntimeError(f"size block has {len(hits)} lines for {name}")
+        i = hits[0]
+        block[i] = f".param {name}={value:g}\n"
+        if block[i - 1].startswith("* ") and not block[i - 1].startswith("* BEGIN"):
+            block[i - 1] = f"* {reason}\n"
+        else:
+            block.insert(i, f"* {reason}\n")
+    return text[:start] + "".join(block) + text[end:]
+
+
+def main():
+    for cell, rule in RULES.items():
+        path = ROOT / "spice" / f"{cell}.spice"
+        sizes = rule()
+        text = path.read_text()
+        path.write_text(rewrite(text, sizes))
+        for name, (value, reason) in sizes.items():
+            print(f"{cell:10s} {name:10s} = {value:g}   ({reason})")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
