@@ -12,8 +12,8 @@
 .param second_n_w=2.6
 * buffer second stage: pfet 1.5x the nfet
 .param second_p_w=4
-* every stage: minimum length for speed
-.param logic_l=0.15
+* every stage: 0.18 um, because at 0.15 um each inverter leaks about 100 nA at ff_hot, over 2 uA in all with en low
+.param logic_l=0.18
 * END SIZES
 
 * STAGES

@@ -26,6 +26,8 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **d_cosim hung on a 34-bit output vector.** ngspice 45's Icarus shim passes at most 32 bits a port. The wrapper has one input vector and two output vectors (drive and status), flat on the SPICE side.
 - **Reset missed at time zero.** With rst_n low from the start, the asynchronous reset saw no edge and the outputs stayed unknown until the first clock. The testbench and the converter benches drive rst_n from low to high after the clock runs; the controller's port description asks the host for a reset pulse.
 
+- **Power-down current 2.37 uA at ff_hot against 2 uA.** The controller's 22 output buffers and 4 input receivers were minimum-length inverters, and at ff_hot each leaked about 100 nA with en low (a leakage deck of one buffer at ff_hot). At 0.18 um the same inverter leaks 1.2 nA, and the powerdown bench reads 0.54 uA at ff_hot (signoff sim, powerdown bench). Wake at ss_cold and the static bench at ss_cold are unchanged.
+
 ## Sizing
 
 - **Tables at the wrong drive for switches.** The gm/ID tables are taken in saturation, which says nothing of a switch's on-resistance. `make tables` also sweeps each device at 10 mV across the channel, and `make size` takes the switch and driver widths from that on-resistance table at ss_cold.
