@@ -5,8 +5,7 @@ The plan was reviewed twice before the circuits were built, by reading the
 specification and the plan and working concrete cases by hand. No simulation
 was run in either review. Every case below was checked against the plan's own
 arithmetic, the plan was changed where the case held, and no limit was eased.
-The figures of the runs that guard each case are in the review table of the
-project's docs (``docs/review.md``).
+The figures of the runs that guard each case are in the Review table.
 
 First review
 ------------

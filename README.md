@@ -14,9 +14,27 @@ camber-sar is a 10-bit, 1 MS/s fully differential SAR ADC hard IP on SKY130 (sky
 
 ## Results
 
-The table is the specification's, as the last CI run's `signoff run signoff/camber-sar.toml` printed it in `spec/table.md`. Every transistor figure is from the schematic core with estimated wire loads: the core is not drawn yet. Rows without a figure are not built yet and stand in `signoff/pending`.
+The table holds the specification's rows as `signoff run signoff/camber-sar.toml` judges them. Every transistor figure is from the schematic core with estimated wire loads: the core is not drawn yet. Rows without a figure are not built yet and stand in `signoff/pending`.
 
-RESULTS
+Figures of the CI run of this revision on a clean clone (2026-12-24, `.ci/run`, 8 cores), copied from its `spec/table.md`:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| six DC inputs across full scale, worst error after offset and gain removal, extracted core (1 LSB = 2.34 mV) | at most 1 | 0.3837 | LSB | tt | 0.3837 | 0.3837 | met on the schematic |
+| end of the first correct conversion after enable | at most 2 | 1.6674 | us | ss_cold | 1.6672 | 1.6674 | met on the schematic |
+| three mid-scale codes with Vrefp through 200 ohm against 10 ohm, no buffer | at most 1 | 0 | LSB | ss_hot | 0 | 0 | met on the schematic |
+| analog supply plus reference power at 1 MS/s | at most 300 | 110.02 | uW | tt | 110.02 | 110.02 | met on the schematic |
+| comparator input-referred noise: preamplifier .noise plus latch noise over preamplifier gain | at most 0.6 | 0.20879 | mV | ss_hot | 0.20879 | 0.20879 | met on the schematic |
+| comparator offset, mean plus and minus three sigma over fixed-seed mismatch, no trim | at least -12, at most 12 | -4.9801 | mV | tt, 3sigma of 50 samples | -4.9801 | 4.882 | met on the schematic |
+| model SNDR near 490 kHz with capacitor mismatch, kT/C, switch resistance, comparator noise and offset, reference settling | at least 55 |  | dB |  |  |  | not measured |
+| noise-free model codes against the transistors on the six DC inputs | at most 1 |  | LSB |  |  |  | not measured |
+| failed cases of the controller's cocotb bench and Icarus reset test | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack of the routed controller at 16 MHz, over the flow's slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack of the routed controller, over the flow's slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| DRC errors in the controller's final GDS | at most 0 |  |  |  |  |  | not measured |
+| model INL from the ramp record | at most 1 |  | LSB |  |  |  | not measured (stretch) |
+| analog supply current with the converter disabled | at most 2 | 0.53571 | uA | ff_hot | 0.53571 | 0.53571 | met on the schematic (stretch) |
+| controller power from the flow at 16 MHz (not part of the 300 uW row) | no limit |  | uW |  |  |  | not measured (stretch) |
 
 ## Use
 
@@ -50,7 +68,7 @@ Other targets: `make tables` (gm/ID, fT, delay and on-resistance tables of the k
 
 ngspice 45 with XSPICE d_cosim and its Icarus shim (ivlng.vpi), Icarus Verilog 13, Yosys with read_slang, Python 3 with NumPy, GNU make, and the sky130A PDK under `$PDK_ROOT`. The project's sign-off is `signoff`, a tool the project needs but does not contain: `make test` runs `signoff run signoff/camber-sar.toml`, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`. CI (`.ci/run`) installs what is missing, builds the controller for co-simulation and runs `make test`.
 
-CI_TIMES
+That CI run took 446 s of wall time on 8 cores: the spec check 386 s and the planted fault 57 s. Its slowest bench run was wake at tt, 244 s from the first to the last file of its run folder, with the other benches running beside it.
 
 ## Documents
 
