@@ -1,6 +1,6 @@
 # Review table
 
-This is the status of every finding of the design review of the plan. The failing cases, their severities and fixes are in the Design review, section First review. Each finding has a guard run. The guards are benches of the sign-off configuration without a row of their own, so CI runs and prints them, and `signoff sim signoff/camber-sar.toml BENCH --corner CORNER` runs one while designing; `make review` runs them all at the corners below. The figures come from those `signoff sim` runs on the schematic core of this revision, except R4's, which come from `make review` (seeds 1 to 10), and R6's, which come from the CI run.
+This is the status of every finding of the design review of the plan. The failing cases, their severities and fixes are in the Design review, section First review. Each finding has a guard run. The guards are benches of the sign-off configuration without a row of their own. `signoff run` skips them because no row uses them, so they are run by `signoff sim signoff/camber-sar.toml BENCH --corner CORNER`, one bench at one corner, or all at the corners below by `make review`. CI does not run them. The figures come from those `signoff sim` runs on the schematic core of this revision, except R4's, which come from `make review` (seeds 1 to 10), and R6's, which come from the CI run.
 
 | finding | guard | corners | figures | status |
 |---|---|---|---|---|
