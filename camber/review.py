@@ -1,47 +1,48 @@
-"""make review: the design review's guard runs, each at the corners its finding names."""
+"""make review: the design review's guard benches, each at the corners its finding names, by signoff sim."""
 
 import os
-import re
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from .corners import ROOT, resolve, run_ngspice
-from .run import compose
+from .corners import ROOT
 
-FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
+CONFIG = "signoff/camber-sar.toml"
 
-# finding, deck, corners, mismatch seeds (0 = none)
+# finding, bench, corners
 GUARDS = [
-    ("R1", "benches/headroom.sp", ("tt", "ss_hot", "ss_cold", "ff_hot"), (0,)),
-    ("R3", "benches/track.sp", ("ss_hot", "ss_cold"), (0,)),
-    ("R4", "benches/offset.sp", ("tt",), tuple(range(1, 11))),
-    ("R5", "benches/abort.sp", ("tt",), (0,)),
-    ("R7", "benches/stress.sp", ("ff_hot",), (0,)),
+    ("R1", "headroom", ("tt", "ss_hot", "ss_cold", "ff_hot")),
+    ("R3", "track", ("ss_hot", "ss_cold")),
+    ("R4", "offset", ("tt",)),
+    ("R5", "abort", ("tt",)),
+    ("R7", "stress", ("ff_hot",)),
 ]
 
 
-def run_one(finding, deck, corner, seed):
-    folder = ROOT / "build" / "run" / "review" / f"{finding}-{corner}-{seed}"
-    text = compose((ROOT / deck).read_text(), resolve(corner), mismatch=seed > 0, seed=max(seed, 1))
-    log = run_ngspice(text, folder)
-    return {m.group(1): m.group(2) for m in map(FIGURE.match, log.splitlines()) if m}
+def run_one(finding, bench, corner):
+    out = ROOT / "build" / "run" / "review" / f"{finding}-{bench}-{corner}"
+    proc = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out)],
+                          cwd=ROOT, capture_output=True, text=True)
+    lines = [l for l in proc.stdout.splitlines() if l.startswith(f"{bench} {corner}") or l.startswith("row ")]
+    if proc.returncode != 0 or not lines:
+        raise RuntimeError(f"signoff sim {bench} --corner {corner} failed: {(proc.stdout + proc.stderr).strip()[-400:]}")
+    return lines
 
 
 def main():
-    jobs = [(f, d, c, s) for f, d, corners, seeds in GUARDS for c in corners for s in seeds]
-    workers = int(os.environ.get("CAMBER_JOBS", "6"))
+    jobs = [(f, b, c) for f, b, corners in GUARDS for c in corners]
     failed = 0
-    with ThreadPoolExecutor(workers) as pool:
+    with ThreadPoolExecutor(int(os.environ.get("CAMBER_JOBS", "4"))) as pool:
         results = [(job, pool.submit(run_one, *job)) for job in jobs]
-        for (finding, deck, corner, seed), future in results:
+        for (finding, bench, corner), future in results:
             try:
-                figures = future.result()
+                lines = future.result()
             except RuntimeError as e:
-                print(f"{finding} {deck} {corner}: FAILED TO RUN: {e}")
+                print(f"{finding}: {e}")
                 failed += 1
                 continue
-            tag = f" seed {seed}" if seed else ""
-            print(f"{finding} {deck} {corner}{tag}: " + ", ".join(f"{k} = {v}" for k, v in figures.items()))
+            for line in lines:
+                print(f"{finding}: {line}")
     return 1 if failed else 0
 
 

@@ -7,13 +7,12 @@ import sys
 import numpy as np
 
 from .corners import ROOT, CORNERS
-from .tables import load, ron_w
+from .tables import MISMATCH_LENGTH, load, load_mismatch, ron_w
 
 VDD_MIN = CORNERS["ss_cold"]["vdd"]
 VREFP = 1.2
 UNIT_FF_HIGH = 11.24  # cap_mim_m3_1 2 x 2 um at cap high
 CS_UNITS, SIDE_UNITS = 496, 1008
-A_VT_PFET_LVT = 10.9  # mV um, pfet_01v8_lvt threshold mismatch taken for the pair
 
 
 def ceil_to(value, step):
@@ -56,19 +55,25 @@ def driver():
 
 
 def preamp():
-    sigma_pair = 1.15  # mV; the rest of the 2 mV preamp budget is for loads and sources
-    length = 1.5
-    w_pair = ceil_to((A_VT_PFET_LVT / sigma_pair) ** 2 / length, 5.0)
-    pair = load("pfet_01v8_lvt", 1.0, "tt")
+    # the plan's 2 mV preamplifier sigma, with 1 mV rss left for the long-channel loads and sources
+    sigma_pair = math.sqrt(2.0 ** 2 - 1.0 ** 2)
+    length = MISMATCH_LENGTH
+    widths = [(w, sigma) for w, sigma in load_mismatch("tt") if sigma <= sigma_pair]
+    if not widths:
+        raise RuntimeError(f"no pair in the mismatch table reaches {sigma_pair:.2f} mV")
+    w_pair, sigma_found = widths[0]
+    pair = load("pfet_01v8_lvt", length, "tt")
     gm_id_pair = interp_at(pair, "gm_id", "id_per_w", 20e-6 / w_pair)
-    gain, split = 8.0, 8.0  # gain 8 at tt leaves 5 at ff_hot; the diode carries 1/8 of the branch
+    # A wider load lowers the output level and so keeps the pair out of triode at ff_hot and x = 0.14 V,
+    # but lowers the gain: take the widest load that still gives gain 7 at tt, which leaves 5 at ff_hot.
+    gain, split = 7.0, 8.0  # the diode carries 1/8 of the branch
     gm_id_load = gm_id_pair * split / gain
     loads = load("nfet_01v8_lvt", 2.0, "tt")
     id_per_w = interp_at(loads, "id_per_w", "gm_id", gm_id_load)
     w_load = ceil_to(2.5e-6 / id_per_w, 0.5)
     return {
-        "pair_w": (w_pair, f"pair: lvt, W*L = {w_pair * length:.0f} um^2 for {sigma_pair} mV threshold sigma"),
-        "load_w": (w_load, f"loads: lvt diodes at 2.5 uA and gm/ID {gm_id_load:.1f}, gain {gain:.0f} over a pair at gm/ID {gm_id_pair:.1f}"),
+        "pair_w": (w_pair, f"pair: lvt at l={length:g}, narrowest in the mismatch table under {sigma_pair:.2f} mV: {sigma_found:.2f} mV threshold sigma"),
+        "load_w": (w_load, f"loads: lvt diodes at 2.5 uA and gm/ID {gm_id_load:.1f}: gain {gain:.0f} over a pair at gm/ID {gm_id_pair:.1f}, widest for the pair's headroom"),
     }
 
 

@@ -1,7 +1,9 @@
 """gm/ID, fT and intrinsic-delay tables of the kit's 1.8 V devices, swept in ngspice."""
 
 import argparse
+import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -9,7 +11,7 @@ import numpy as np
 from .corners import ROOT, header, resolve_or_report, run_ngspice
 
 DEVICES = ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt")
-LENGTHS = (0.15, 0.25, 0.5, 1.0, 2.0)
+LENGTHS = (0.15, 0.25, 0.5, 1.0, 1.5, 2.0)
 MIN_LENGTH = {"pfet_01v8_lvt": 0.35}  # the kit has no shorter lvt PMOS model
 WIDTH = 4.0  # um; per-width quantities are taken from this width
 VDS = 0.6  # |Vds| at which the tables are taken (the preamp's and the latch's operating region)
@@ -101,6 +103,52 @@ def at_gm_id(device, length, gm_id, corner="tt"):
     return {k: float(np.interp(gm_id, g, v[order])) for k, v in t.items()}
 
 
+# THRESHOLD MISMATCH
+# The kit's mismatch does not follow one area law over width and length, so the pair is sized from seeded samples.
+MISMATCH_DEVICE, MISMATCH_LENGTH = "pfet_01v8_lvt", 1.5
+MISMATCH_WIDTHS = (20, 40, 60, 80, 120)
+MISMATCH_SEEDS = 48
+
+
+def mismatch_deck(c, seed):
+    lines = [f"threshold mismatch of {MISMATCH_DEVICE} pairs, l={MISMATCH_LENGTH}", header(c, mismatch=True, seed=seed).rstrip(),
+             "vs s 0 {vdd}", "vg g 0 {vdd/2}", "vd d 0 {vdd/2}"]
+    for w in MISMATCH_WIDTHS:
+        for side in "ab":
+            lines.append(f"XM{side}{w} d g s s sky130_fd_pr__{MISMATCH_DEVICE} w={w} l={MISMATCH_LENGTH} nf=1")
+    lines += [".control", "op"]
+    for w in MISMATCH_WIDTHS:
+        a, b = (probe(MISMATCH_DEVICE, "vth").replace("xm1", f"xm{side}{w}") for side in "ab")
+        lines += [f"let d{w} = ({a} - {b}) * 1e3", f'echo "dvth_{w} = $&d{w}"']
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def mismatch(c, corner):
+    """Sigma of the threshold difference of a pair, against width, over seeded samples."""
+    def one(seed):
+        log = run_ngspice(mismatch_deck(c, seed), ROOT / "build" / "run" / "tables" / f"mismatch_{seed}")
+        values = dict(line.split(" = ") for line in log.splitlines() if line.startswith("dvth_"))
+        if len(values) != len(MISMATCH_WIDTHS):
+            raise RuntimeError(f"mismatch sample {seed} printed {len(values)} of {len(MISMATCH_WIDTHS)} widths")
+        return [float(values[f"dvth_{w}"]) for w in MISMATCH_WIDTHS]
+    with ThreadPoolExecutor(int(os.environ.get("CAMBER_JOBS", "6"))) as pool:
+        samples = np.array(list(pool.map(one, range(1, MISMATCH_SEEDS + 1))))
+    table = np.column_stack([MISMATCH_WIDTHS, samples.std(axis=0, ddof=1)])
+    out = TABLES / corner / f"mismatch_{MISMATCH_DEVICE}_l{MISMATCH_LENGTH:g}.csv"
+    np.savetxt(out, table, delimiter=",", header="w,sigma_dvth_mv", comments="", fmt="%.6g")
+    for w, sigma in table:
+        print(f"{MISMATCH_DEVICE} {w:g}/{MISMATCH_LENGTH:g} pair: threshold difference sigma {sigma:.2f} mV over {MISMATCH_SEEDS} seeds")
+    return table
+
+
+def load_mismatch(corner="tt"):
+    f = TABLES / corner / f"mismatch_{MISMATCH_DEVICE}_l{MISMATCH_LENGTH:g}.csv"
+    if not f.exists():
+        raise FileNotFoundError(f"{f} is missing: run make tables")
+    return np.loadtxt(f, delimiter=",", skiprows=1)
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description="sweep the kit's devices into gm/ID tables under build/tables/CORNER/")
     ap.add_argument("--corner", default="tt")
@@ -121,6 +169,8 @@ def main(argv=None):
             best = table[np.argmax(table[:, 2])]
             print(f"{device:15s} l={length:<5g} gm/ID max {best[2]:5.1f} /V  fT at gm/ID 10: "
                   f"{np.interp(10, table[::-1, 2], table[::-1, 3]):6.2f} GHz  -> {out.relative_to(ROOT)}")
+    if a.corner == "tt":
+        mismatch(c, a.corner)
     return 0
 
 

@@ -40,6 +40,7 @@ XMinverter_p onb on vdd vdd sky130_fd_pr__pfet_01v8 w={wp_inverter} l={l_small} 
 * BOOST CAPACITOR
 * The MIM bottom plate (metal3) sits on the bottom node, so its substrate load is charged by the input, not taken from the boost.
 XCboost top bottom sky130_fd_pr__cap_mim_m3_1 w={w_boost} l={l_boost}
+* estimated wire and plate-to-substrate loads until the cell is drawn
 Cbottom bottom vss 25f
 * At turn-on the plate pair floats until the tap conducts and gives up the charge that raises the precharge gate; the anchor keeps that dip small.
 XCanchor bottom vss sky130_fd_pr__cap_mim_m3_1 w={w_anchor} l={w_anchor}

@@ -1,9 +1,9 @@
 .subckt preamp inp inn outp outn ibias en vdd vss
 * BEGIN SIZES
-* pair: lvt, W*L = 90 um^2 for 1.15 mV threshold sigma
+* pair: lvt at l=1.5, narrowest in the mismatch table under 1.73 mV: 1.65 mV threshold sigma
 .param pair_w=60
 .param pair_l=1.5
-* loads: lvt diodes at 2.5 uA and gm/ID 12.6, gain 8 over a pair at gm/ID 12.6
+* loads: lvt diodes at 2.5 uA and gm/ID 12.6: gain 7 over a pair at gm/ID 11.0, widest for the pair's headroom
 .param load_w=2
 .param load_l=2
 * NMOS mirror unit at 2.5 uA: long L keeps the sources' noise and mismatch small at the input

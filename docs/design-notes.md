@@ -1,24 +1,24 @@
 # Design notes
 
-Each entry is a failure met while building the first cut, with its cause and the fix. Figures name the run that showed them.
+Each entry is a failure met while building the first cut, with its cause and the fix. Each figure names the bench and corner of the run that showed it; the runs were made with `python3 -m camber.run` or `signoff sim` on the schematic cells of their day.
 
 ## Comparator
 
-- **Standard-threshold PMOS pair.** With pfet_01v8 at the input the threshold is about 1.1 V in this bias, so the tail and the current sources sat in triode and the preamplifier's gain was 2.4. The pair is now pfet_01v8_lvt, and for its larger mismatch coefficient (10.9 mV um) the pair is 60/1.5 (90 um^2) instead of the plan's 10 um^2.
-- **Mirror ratios set by width.** A 16:1 tail mirror drawn as one wide device gave 10:1, because the kit's threshold depends on each device's width, and the sources starved the loads. Every mirror is now built from repeated equal unit devices.
-- **Gain 4.0 at ff_hot with the plan's 1/5 load split.** The pair was near triode at x = 0.14 V and the diode's gm was too high. The diode loads now carry 1/8 of each branch with L = 2, which gives a gain of 5.4 at ff_hot (headroom bench) and still meets the headroom rule at ss_cold.
-- **Enable settling of 634 ns.** About 2 pF of mirror gates hung on the 2.5 uA reference branch. Smaller units (NMOS 1/6, PMOS 4/1) brought it to 224 ns at tt (preamplifier bench). The reference branch adds 2.5 uA to the plan's 10 uA bias branch.
-- **Latch stuck on one decision.** The NOR set-reset latch loaded the two decision nodes unequally, depending on its held state. Two inverter stages now sit between the decision nodes and the latch, which also removed about 0.5 mV of input-referred hysteresis that one stage left.
-- **Latch-only offset read at the wrong node.** Read at the latch's inputs, the trip point moved with the latch's own kickback. The offset bench now reads the ramp at its sources. The latch-only figure still carries about 3 mV of bench error: with no mismatch it reads -3.4 mV on a rising ramp and +3 mV on a falling one, so the lone latch favours the opposite of its last decision. The preamplifier and latch together show no such memory within the 0.25 mV ramp step.
+- **Standard-threshold PMOS pair.** With pfet_01v8 at the input the threshold is about 1.1 V in this bias, so the tail and the current sources sat in triode and the preamplifier's gain was 2.4 (preamplifier bench, tt, first cut). The pair is now pfet_01v8_lvt, and for its larger mismatch coefficient (10.9 mV um) the pair is 60/1.5 (90 um^2) instead of the plan's 10 um^2.
+- **Mirror ratios set by width.** A 16:1 tail mirror drawn as one wide device gave 10:1, because the kit's threshold depends on each device's width, and the sources starved the loads (preamplifier bench, tt). Every mirror is now built from repeated equal unit devices.
+- **Gain 4.0 at ff_hot with the plan's 1/5 load split (headroom bench).** The pair was near triode at x = 0.14 V and the diode's gm was too high. The diode loads now carry 1/8 of each branch with L = 2, which gives a gain of 5.4 at ff_hot (headroom bench) and still meets the headroom rule at ss_cold.
+- **Enable settling of 634 ns (preamplifier bench, tt).** About 2 pF of mirror gates hung on the 2.5 uA reference branch. Smaller units (NMOS 1/6, PMOS 4/1) brought it to 224 ns at tt (preamplifier bench). The reference branch adds 2.5 uA to the plan's 10 uA bias branch.
+- **Latch stuck on one decision.** The NOR set-reset latch loaded the two decision nodes unequally, depending on its held state. Two inverter stages now sit between the decision nodes and the latch, which also removed about 0.5 mV of input-referred hysteresis that one stage left (offset bench, tt, rising and falling ramps).
+- **Latch-only offset read at the wrong node.** Read at the latch's inputs, the trip point moved with the latch's own kickback. The offset bench now reads the ramp at its sources. The latch-only figure still carries about 3 mV of bench error: with no mismatch it reads -3.4 mV on a rising ramp and +3 mV on a falling one (offset bench, tt, seed 0), so the lone latch favours the opposite of its last decision. The preamplifier and latch together show no such memory within the 0.25 mV ramp step.
 
 ## Sampling switches and drivers
 
-- **Precharge PMOS drained the boost capacitor.** Its gate followed the slowly rising switch gate, so it conducted while the top plate rose and Vgs was 1.58 V instead of 1.84 V at ff with 1.2 V in. The precharge gate now has its own fast feed.
-- **Switch gate kicked to -0.31 V at turn-on.** A long-channel feed PMOS coupled its fast-falling node into the gate. The feed is now minimum size, and the slow ramp comes from a separate current-limiting PMOS whose gate sits on the quiet bottom plate.
-- **Bootstrap never opened at ss_cold with 1.15 V in.** The gate was discharged towards the bottom plate, so the cascode's Vgs was VDD - vin, under its threshold, and gate and plate held each other up. The tracking bench showed it as a 0.25 LSB residual. The gate now discharges to vss.
-- **Discharge midpoint collapsed while the gate was at 3.1 V,** putting 2.67 V across the long cascode. The long channel moved to the lower discharge device and the cascode is minimum length.
-- **False overstress in the stress bench.** Trapezoidal integration rang on small floating nodes and showed 3.1 to 3.96 V spikes. The stress bench integrates with Gear.
-- **Device stress above 1.98 V at ff_hot (open).** With VDD at 1.98 V, any node that leaves the rails stresses a device whose gate sits on a rail. When the n-side MSB falls, the other bottom plates of that side are kicked about 0.16 V below vss, x dips to -0.15 V under the reset switches, and the -25 mV input of the 1.25 V test stands under the hold switch's gate at VDD. The stress bench reads 2.13 V at worst (make review). It is listed as open in the review table and on the pending list.
+- **Precharge PMOS drained the boost capacitor.** Its gate followed the slowly rising switch gate, so it conducted while the top plate rose and Vgs was 1.58 V instead of 1.84 V with 1.2 V in (switch bench, ff_hot). The precharge gate now has its own fast feed.
+- **Switch gate kicked to -0.31 V at turn-on (switch bench).** A long-channel feed PMOS coupled its fast-falling node into the gate. The feed is now minimum size, and the slow ramp comes from a separate current-limiting PMOS whose gate sits on the quiet bottom plate.
+- **Bootstrap never opened at ss_cold with 1.15 V in.** The gate was discharged towards the bottom plate, so the cascode's Vgs was VDD - vin, under its threshold, and gate and plate held each other up. The tracking bench showed it as a 0.25 LSB residual (ss_cold). The gate now discharges to vss.
+- **Discharge midpoint collapsed while the gate was at 3.1 V,** putting 2.67 V across the long cascode (stress bench, ff_hot). The long channel moved to the lower discharge device and the cascode is minimum length.
+- **False overstress in the stress bench.** Trapezoidal integration rang on small floating nodes and showed 3.1 to 3.96 V spikes (ff_hot). The stress bench integrates with Gear.
+- **Device stress above 1.98 V at ff_hot (open).** With VDD at 1.98 V, any node that leaves the rails stresses a device whose gate sits on a rail. When the n-side MSB falls, the other bottom plates of that side are kicked about 0.16 V below vss, x dips to -0.15 V under the reset switches, and the -25 mV input of the 1.25 V test stands under the hold switch's gate at VDD. The stress bench reads 2.13 V at worst (`signoff sim` and `make review`, ff_hot). It is listed as open in the review table and on the pending list.
 
 ## Controller and co-simulation
 
@@ -31,4 +31,6 @@ Each entry is a failure met while building the first cut, with its cause and the
 ## Sizing
 
 - **Tables at the wrong drive for switches.** The gm/ID tables are taken in saturation, which says nothing of a switch's on-resistance. `make tables` also sweeps each device at 10 mV across the channel, and `make size` takes the switch and driver widths from that on-resistance table at ss_cold.
-- **Driver settling after sizing.** `make size` halved the MSB driver from the hand-chosen 4/20 um to 1/13.5 um. The 256-unit bit now settles to 1/4 LSB in 19.1 ns at ss_cold against 25 ns (switch bench), and the overshoot it gave the other bottom plates fell, which lowered the drivers' worst stress from 2.16 V to 2.09 V.
+- **Driver settling after sizing.** `make size` halved the MSB driver from the hand-chosen 4/20 um to 1/13.5 um. The 256-unit bit now settles to 1/4 LSB in 19.1 ns at ss_cold against 25 ns (switch bench), and the overshoot it gave the other bottom plates fell, which lowered the drivers' worst stress from 2.16 V to 2.09 V (stress bench, ff_hot, before and after `make size`).
+- **Pair mismatch from an area law.** `make size` first took the pair's width from one Pelgrom coefficient (10.9 mV um), which promised 1.15 mV of threshold sigma for 60/1.5 um. Seeded samples of the kit disagree: 1.65 mV over 48 seeds (1.92 mV over 24 seeds of a separate deck), because the kit's mismatch does not follow one area law over width and length. `make tables` now draws a mismatch table of pfet_01v8_lvt pairs over 48 seeds, and `make size` takes the narrowest pair under 1.73 mV, which leaves 1 mV rss of the plan's 2 mV for the loads and sources. It is still 60/1.5 um. The offset bench reads a preamplifier-only sigma of 1.5 mV over the 50 samples of the CI run.
+- **Load width from the wrong table.** The load rule read the pair's gm/ID from the 1 um table, not the pair's own 1.5 um one, and set a gain of 8. It gave 1.5 um loads, and the headroom bench at ff_hot then read a gain of 5.15 and a pair margin of 47 mV at x = 0.14 V. The rule now uses the 1.5 um table, and it takes the widest load that still gives a gain of 7 at tt, because the load's width also sets the pair's drain headroom. That gives 2 um again (gain 5.41 and 74 mV margin at ff_hot, headroom bench).
