@@ -68,7 +68,7 @@ Other targets: `make tables` (gm/ID, fT, delay and on-resistance tables of the k
 
 ngspice 45 with XSPICE d_cosim and its Icarus shim (ivlng.vpi), Icarus Verilog 13, Yosys with read_slang, Python 3 with NumPy, GNU make, and the sky130A PDK under `$PDK_ROOT`. The project's sign-off is `signoff`, a tool the project needs but does not contain: `make test` runs `signoff run signoff/camber-sar.toml`, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`. CI (`.ci/run`) installs what is missing, builds the controller for co-simulation and runs `make test`.
 
-The last CI run took 482 s of wall time on 8 cores: the spec check 410 s and the planted fault 69 s. Its slowest bench run was wake at tt, 229 s from the first to the last file of its run folder, with the other benches running beside it.
+The last CI run took 423 s of wall time on 8 cores: the spec check 356 s and the planted fault 65 s. Its slowest bench run was wake at tt, 204 s from the first to the last file of its run folder, with the other benches running beside it.
 
 ## Documents
 
