@@ -46,12 +46,15 @@ Xloadp_timing tcmpp_b tcmpp vdd 0 inverter_load
 Xloadn_timing tcmpn_b tcmpn vdd 0 inverter_load
 
 * LATCH INPUT PAIR
-* input pair and tail as sized in latch.spice (input_w, input_l, tail_w, tail_l); the drains
-* sit near vss through noiseless probes, as at the start of evaluation
-.param latch_input_w=5
+* input pair and tail as sized in the latch cell; the drains sit near vss through noiseless
+* probes, as at the start of evaluation
+* BEGIN LATCH SIZES
+* copied by make size from the latch cell; do not edit here
+.param latch_input_w=4
 .param latch_input_l=1
-.param latch_tail_w=4
+.param latch_tail_w=4.5
 .param latch_tail_l=0.15
+* END LATCH SIZES
 Vlatch_cm lcm 0 0.6
 Vlatch_in lin lcm 0 ac 1
 XMltail ltail 0 vdd vdd sky130_fd_pr__pfet_01v8 w={latch_tail_w} l={latch_tail_l} nf=1 ad={latch_tail_w*0.29} as={latch_tail_w*0.29} pd={2*(latch_tail_w+0.29)} ps={2*(latch_tail_w+0.29)}

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from .corners import ROOT, CORNERS
-from .tables import MISMATCH_LENGTH, load, load_mismatch, ron_w
+from .tables import LATCH_MISMATCH_LENGTH, MISMATCH_LENGTH, load, load_mismatch, ron_w
 
 VDD_MIN = CORNERS["ss_cold"]["vdd"]
 VREFP = 1.2
@@ -22,6 +22,18 @@ def ceil_to(value, step):
 def interp_at(table, column, key, value):
     order = np.argsort(table[key])
     return float(np.interp(value, table[key][order], table[column][order]))
+
+
+def narrowest_under(table, sigma_max):
+    """Narrowest width from which every wider pair of a seeded mismatch table is under sigma_max.
+
+    Each sigma comes from 48 seeds and so carries about 10 % of sampling error; requiring every wider
+    width to pass keeps one lucky row from choosing the pair."""
+    rows = sorted((float(w), float(s)) for w, s in table)
+    for i, (w, sigma) in enumerate(rows):
+        if all(s <= sigma_max for _, s in rows[i:]):
+            return w, sigma
+    raise RuntimeError(f"no pair in the mismatch table stays under {sigma_max:.2f} mV")
 
 
 def top_reset():
@@ -58,10 +70,7 @@ def preamp():
     # the plan's 2 mV preamplifier sigma, with 1 mV rss left for the long-channel loads and sources
     sigma_pair = math.sqrt(2.0 ** 2 - 1.0 ** 2)
     length = MISMATCH_LENGTH
-    widths = [(w, sigma) for w, sigma in load_mismatch("tt") if sigma <= sigma_pair]
-    if not widths:
-        raise RuntimeError(f"no pair in the mismatch table reaches {sigma_pair:.2f} mV")
-    w_pair, sigma_found = widths[0]
+    w_pair, sigma_found = narrowest_under(load_mismatch(length, "tt"), sigma_pair)
     pair = load("pfet_01v8_lvt", length, "tt")
     gm_id_pair = interp_at(pair, "gm_id", "id_per_w", 20e-6 / w_pair)
     # A wider load lowers the output level and so keeps the pair out of triode at ff_hot and x = 0.14 V,
@@ -77,7 +86,44 @@ def preamp():
     }
 
 
-RULES = {"top_reset": top_reset, "hold_sw": hold_sw, "bootstrap": bootstrap, "driver": driver, "preamp": preamp}
+def latch():
+    # the plan's 9 mV latch sigma: 7 mV for the input pair leaves 5.7 mV rss for the cross-coupled pairs
+    sigma_pair = 7.0
+    length = LATCH_MISMATCH_LENGTH
+    w_pair, sigma_found = narrowest_under(load_mismatch(length, "tt"), sigma_pair)
+    # the tail is a switch: at ss_cold, with the inputs at the preamplifier's output level there (0.61 to
+    # 0.63 V, headroom bench), its drop at the pair's whole current takes at most a tenth of the pair's overdrive
+    vsg = VDD_MIN - 0.63
+    pair = load("pfet_01v8_lvt", length, "ss_cold")
+    overdrive = vsg - interp_at(pair, "vth", "vgs", vsg)
+    current = 2 * w_pair * interp_at(pair, "id_per_w", "vgs", vsg)
+    w_tail = ceil_to(ron_w("pfet_01v8", 0.15, VDD_MIN, "ss_cold") * current / (overdrive / 10), 0.5)
+    return {
+        "input_w": (w_pair, f"input pair: lvt, as the inputs sit near 0.6 V; narrowest at l={length:g} in the mismatch table under {sigma_pair:.0f} mV: {sigma_found:.2f} mV threshold sigma"),
+        "input_l": (length, "input pair length: that of the latch's mismatch table"),
+        "tail_w": (w_tail, f"tail: minimum L; at ss_cold drops {overdrive * 100:.0f} mV, a tenth of the pair's overdrive, at the pair's {current * 1e6:.0f} uA"),
+    }
+
+
+RULES = {"top_reset": top_reset, "hold_sw": hold_sw, "bootstrap": bootstrap, "driver": driver, "preamp": preamp, "latch": latch}
+
+# Benches that need a cell's sizes outside the cell keep a copy between markers, written here from the cell.
+BENCH_COPIES = {"benches/noise.sp": ("latch", ("input_w", "input_l", "tail_w", "tail_l"))}
+
+
+def cell_params(text):
+    """The .param values of a cell's size block."""
+    start, end = text.index("* BEGIN SIZES\n"), text.index("* END SIZES")
+    return dict(re.findall(r"^\.param (\w+)=(\S+)$", text[start:end], re.M))
+
+
+def copy_block(text, cell, params):
+    """A bench's copy of a cell's sizes, as .param lines prefixed with the cell's name."""
+    start_mark, end_mark = f"* BEGIN {cell.upper()} SIZES\n", f"* END {cell.upper()} SIZES"
+    start, end = text.index(start_mark) + len(start_mark), text.index(end_mark)
+    lines = [f"* copied by make size from the {cell} cell; do not edit here\n"]
+    lines += [f".param {cell}_{name}={params[name]}\n" for name in params]
+    return text[:start] + "".join(lines) + text[end:]
 
 
 def rewrite(text, sizes):
@@ -106,6 +152,11 @@ def main():
         path.write_text(rewrite(text, sizes))
         for name, (value, reason) in sizes.items():
             print(f"{cell:10s} {name:10s} = {value:g}   ({reason})")
+    for bench, (cell, names) in BENCH_COPIES.items():
+        params = cell_params((ROOT / "spice" / f"{cell}.spice").read_text())
+        path = ROOT / bench
+        path.write_text(copy_block(path.read_text(), cell, {n: params[n] for n in names}))
+        print(f"{bench}: {cell} sizes {', '.join(names)} copied")
     return 0
 
 

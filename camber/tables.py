@@ -104,46 +104,63 @@ def at_gm_id(device, length, gm_id, corner="tt"):
 
 
 # THRESHOLD MISMATCH
-# The kit's mismatch does not follow one area law over width and length, so the pair is sized from seeded samples.
-MISMATCH_DEVICE, MISMATCH_LENGTH = "pfet_01v8_lvt", 1.5
-MISMATCH_WIDTHS = (20, 40, 60, 80, 120)
+# The kit's mismatch does not follow one area law over width and length, so each pair is sized from seeded
+# samples at its own length: the preamplifier's pair at l=1.5, the latch's input pair at l=1.
+MISMATCH_DEVICE = "pfet_01v8_lvt"
+MISMATCH_WIDTHS = {1.5: (20, 40, 60, 80, 120), 1.0: (2, 3, 4, 5, 6, 8)}
+MISMATCH_LENGTH = 1.5  # the preamplifier's pair
+LATCH_MISMATCH_LENGTH = 1.0  # the latch's input pair
 MISMATCH_SEEDS = 48
 
 
+def mismatch_pairs():
+    return [(l, w) for l, widths in MISMATCH_WIDTHS.items() for w in widths]
+
+
+def pair_name(l, w):
+    return f"{w:g}_{l:g}".replace(".", "p")
+
+
 def mismatch_deck(c, seed):
-    lines = [f"threshold mismatch of {MISMATCH_DEVICE} pairs, l={MISMATCH_LENGTH}", header(c, mismatch=True, seed=seed).rstrip(),
+    lines = [f"threshold mismatch of {MISMATCH_DEVICE} pairs", header(c, mismatch=True, seed=seed).rstrip(),
              "vs s 0 {vdd}", "vg g 0 {vdd/2}", "vd d 0 {vdd/2}"]
-    for w in MISMATCH_WIDTHS:
+    for l, w in mismatch_pairs():
         for side in "ab":
-            lines.append(f"XM{side}{w} d g s s sky130_fd_pr__{MISMATCH_DEVICE} w={w} l={MISMATCH_LENGTH} nf=1")
+            lines.append(f"XM{side}{pair_name(l, w)} d g s s sky130_fd_pr__{MISMATCH_DEVICE} w={w} l={l} nf=1")
     lines += [".control", "op"]
-    for w in MISMATCH_WIDTHS:
-        a, b = (probe(MISMATCH_DEVICE, "vth").replace("xm1", f"xm{side}{w}") for side in "ab")
-        lines += [f"let d{w} = ({a} - {b}) * 1e3", f'echo "dvth_{w} = $&d{w}"']
+    for l, w in mismatch_pairs():
+        a, b = (probe(MISMATCH_DEVICE, "vth").replace("xm1", f"xm{side}{pair_name(l, w)}") for side in "ab")
+        lines += [f"let d{pair_name(l, w)} = ({a} - {b}) * 1e3", f'echo "dvth_{pair_name(l, w)} = $&d{pair_name(l, w)}"']
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
+def mismatch_path(length, corner="tt"):
+    return TABLES / corner / f"mismatch_{MISMATCH_DEVICE}_l{length:g}.csv"
+
+
 def mismatch(c, corner):
-    """Sigma of the threshold difference of a pair, against width, over seeded samples."""
+    """Sigma of the threshold difference of a pair, against width at each length, over seeded samples."""
+    pairs = mismatch_pairs()
     def one(seed):
         log = run_ngspice(mismatch_deck(c, seed), ROOT / "build" / "run" / "tables" / f"mismatch_{seed}")
         values = dict(line.split(" = ") for line in log.splitlines() if line.startswith("dvth_"))
-        if len(values) != len(MISMATCH_WIDTHS):
-            raise RuntimeError(f"mismatch sample {seed} printed {len(values)} of {len(MISMATCH_WIDTHS)} widths")
-        return [float(values[f"dvth_{w}"]) for w in MISMATCH_WIDTHS]
+        if len(values) != len(pairs):
+            raise RuntimeError(f"mismatch sample {seed} printed {len(values)} of {len(pairs)} pairs")
+        return [float(values[f"dvth_{pair_name(l, w)}"]) for l, w in pairs]
     with ThreadPoolExecutor(int(os.environ.get("CAMBER_JOBS", "6"))) as pool:
         samples = np.array(list(pool.map(one, range(1, MISMATCH_SEEDS + 1))))
-    table = np.column_stack([MISMATCH_WIDTHS, samples.std(axis=0, ddof=1)])
-    out = TABLES / corner / f"mismatch_{MISMATCH_DEVICE}_l{MISMATCH_LENGTH:g}.csv"
-    np.savetxt(out, table, delimiter=",", header="w,sigma_dvth_mv", comments="", fmt="%.6g")
-    for w, sigma in table:
-        print(f"{MISMATCH_DEVICE} {w:g}/{MISMATCH_LENGTH:g} pair: threshold difference sigma {sigma:.2f} mV over {MISMATCH_SEEDS} seeds")
-    return table
+    sigma = samples.std(axis=0, ddof=1)
+    for length, widths in MISMATCH_WIDTHS.items():
+        rows = [i for i, (l, _) in enumerate(pairs) if l == length]
+        table = np.column_stack([widths, sigma[rows]])
+        np.savetxt(mismatch_path(length, corner), table, delimiter=",", header="w,sigma_dvth_mv", comments="", fmt="%.6g")
+        for w, s in table:
+            print(f"{MISMATCH_DEVICE} {w:g}/{length:g} pair: threshold difference sigma {s:.2f} mV over {MISMATCH_SEEDS} seeds")
 
 
-def load_mismatch(corner="tt"):
-    f = TABLES / corner / f"mismatch_{MISMATCH_DEVICE}_l{MISMATCH_LENGTH:g}.csv"
+def load_mismatch(length, corner="tt"):
+    f = mismatch_path(length, corner)
     if not f.exists():
         raise FileNotFoundError(f"{f} is missing: run make tables")
     return np.loadtxt(f, delimiter=",", skiprows=1)

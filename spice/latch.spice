@@ -1,10 +1,11 @@
 .subckt latch inp inn clk en outp outn vdd vss
 * BEGIN SIZES
-* input pair: lvt because the inputs sit near 0.6 V; W*L = 5 um^2 for 7 mV offset sigma
-.param input_w=5
+* input pair: lvt, as the inputs sit near 0.6 V; narrowest at l=1 in the mismatch table under 7 mV: 6.06 mV threshold sigma
+.param input_w=4
+* input pair length: that of the latch's mismatch table
 .param input_l=1
-* tail: minimum L, decides 3 mV in 1 ns at tt and 2 ns at ss_cold
-.param tail_w=4
+* tail: minimum L; at ss_cold drops 32 mV, a tenth of the pair's overdrive, at the pair's 32 uA
+.param tail_w=4.5
 .param tail_l=0.15
 * cross-coupled PMOS from the integrating nodes
 .param cross_p_w=2

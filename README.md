@@ -47,7 +47,7 @@ make test                # unit tests, the controller's testbench, then signoff 
 
 `make sim` runs the transistor-level converter with the controller co-simulated (ngspice d_cosim on Icarus) and prints the codes of the first three conversions for six inputs beside their ideal codes. A corner, supply or temperature outside the specification's range stops it with a message before anything runs.
 
-Other targets: `make tables` (gm/ID, fT, delay and on-resistance tables of the kit's devices, and a seeded mismatch table of the preamplifier's pair, in build/), `make size` (writes the sizes that follow from those tables into the cells), `make cdac` (types out the unit array), `make review` (the design review's guard runs), `make ctrl-test` (the controller's Icarus testbench).
+Other targets: `make tables` (gm/ID, fT, delay and on-resistance tables of the kit's devices, and seeded mismatch tables of the preamplifier's and the latch's input pairs, in build/), `make size` (writes the sizes that follow from those tables into the cells, and into the noise bench's copy of the latch's input pair), `make cdac` (types out the unit array), `make review` (the design review's guard runs), `make ctrl-test` (the controller's Icarus testbench).
 
 ## Ports
 
