@@ -95,7 +95,7 @@ Von_reference on_reference 0 pwl(0 0 82.5n 0 83.5n {vdd} 1270n {vdd} 1271n 0)
 Vrst_reference rst_reference 0 pwl(0 {vdd} 1207.5n {vdd} 1208.5n 0)
 Vholdb_reference holdb_reference 0 pwl(0 0 20n 0 21n {vdd} 1332.5n {vdd} 1333.5n 0)
 
-Xmain inp_source inn_source on_source rst_source holdb_source static_low static_low p8_source n7_source vdd vrefp xp xn sp sn front_end
+Xmain inp_source inn_source on_source rst_source holdb_source p8_source static_low static_high n7_source vdd vrefp xp xn sp sn front_end
 Xreference inp_settled inn_settled on_reference rst_reference holdb_reference static_low static_low static_high static_high vdd vrefp xp_reference xn_reference sp_reference sn_reference front_end
 
 .option reltol=1e-4

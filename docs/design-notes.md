@@ -17,6 +17,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **Switch gate kicked to -0.31 V at turn-on (switch bench).** A long-channel feed PMOS coupled its fast-falling node into the gate. The feed is now minimum size, and the slow ramp comes from a separate current-limiting PMOS whose gate sits on the quiet bottom plate.
 - **Bootstrap never opened at ss_cold with 1.15 V in.** The gate was discharged towards the bottom plate, so the cascode's Vgs was VDD - vin, under its threshold, and gate and plate held each other up. The tracking bench showed it as a 0.25 LSB residual (ss_cold). The gate now discharges to vss.
 - **Discharge midpoint collapsed while the gate was at 3.1 V,** putting 2.67 V across the long cascode (stress bench, ff_hot). The long channel moved to the lower discharge device and the cascode is minimum length.
+- **Tracking bench drove the wrong bits.** Its converter copy took the MSB waveforms on the ports of bits 8 and 7 in the wrong order, so the n-side MSB never moved and the p-side bit 7 started the first frame at vrefp instead of vss, against the bench's own comment. The ports now follow the front end's order (the p-side MSB falls at edge 5, the n-side bit 7 rises at edge 6). After the fix the residual at the sampling edge reads 1.0e-6 LSB at ss_cold and 3.2e-6 LSB at ss_hot, and the held difference 0 LSB at both (signoff sim, track bench); before it the held difference read 0.00009 LSB.
 - **False overstress in the stress bench.** Trapezoidal integration rang on small floating nodes and showed 3.1 to 3.96 V spikes (ff_hot). The stress bench integrates with Gear.
 - **Device stress above 1.98 V at ff_hot (open).** With VDD at 1.98 V, any node that leaves the rails stresses a device whose gate sits on a rail. When the n-side MSB falls, the other bottom plates of that side are kicked about 0.16 V below vss, x dips to -0.15 V under the reset switches, and the -25 mV input of the 1.25 V test stands under the hold switch's gate at VDD. The stress bench reads 2.13 V at worst (`signoff sim` and `make review`, ff_hot). It is listed as open in the review table and on the pending list.
 
