@@ -22,10 +22,10 @@ Figures of the last CI run on a clean clone (2026-12-24, `.ci/run`, 8 cores), co
 |---|---|---|---|---|---|---|---|
 | six DC inputs across full scale, worst error after offset and gain removal, extracted core (1 LSB = 2.34 mV) | at most 1 | 0.3837 | LSB | tt | 0.3837 | 0.3837 | met on the schematic |
 | end of the first correct conversion after enable | at most 2 | 1.6674 | us | ss_cold | 1.6672 | 1.6674 | met on the schematic |
-| three mid-scale codes with Vrefp through 200 ohm against 10 ohm, no buffer | at most 1 | 0 | LSB | ss_hot | 0 | 0 | met on the schematic |
-| analog supply plus reference power at 1 MS/s | at most 300 | 110.02 | uW | tt | 110.02 | 110.02 | met on the schematic |
-| comparator input-referred noise: preamplifier .noise plus latch noise over preamplifier gain | at most 0.6 | 0.20879 | mV | ss_hot | 0.20879 | 0.20879 | met on the schematic |
-| comparator offset, mean plus and minus three sigma over fixed-seed mismatch, no trim | at least -12, at most 12 | -4.9801 | mV | tt, 3sigma of 50 samples | -4.9801 | 4.882 | met on the schematic |
+| three mid-scale codes with Vrefp through 200 ohm against 10 ohm, no buffer | at most 1 | 1 | LSB | ss_hot | 1 | 1 | met on the schematic |
+| analog supply plus reference power at 1 MS/s | at most 300 | 109.66 | uW | tt | 109.66 | 109.66 | met on the schematic |
+| comparator input-referred noise: preamplifier .noise plus latch noise over preamplifier gain | at most 0.6 | 0.21233 | mV | ss_hot | 0.21233 | 0.21233 | met on the schematic |
+| comparator offset, mean plus and minus three sigma over fixed-seed mismatch, no trim | at least -12, at most 12 | 5.122 | mV | tt, 3sigma of 50 samples | -5.12 | 5.122 | met on the schematic |
 | model SNDR near 490 kHz with capacitor mismatch, kT/C, switch resistance, comparator noise and offset, reference settling | at least 55 |  | dB |  |  |  | not measured |
 | noise-free model codes against the transistors on the six DC inputs | at most 1 |  | LSB |  |  |  | not measured |
 | failed cases of the controller's cocotb bench and Icarus reset test | at most 0 |  |  |  |  |  | not measured |
@@ -33,8 +33,10 @@ Figures of the last CI run on a clean clone (2026-12-24, `.ci/run`, 8 cores), co
 | worst hold slack of the routed controller, over the flow's slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | DRC errors in the controller's final GDS | at most 0 |  |  |  |  |  | not measured |
 | model INL from the ramp record | at most 1 |  | LSB |  |  |  | not measured (stretch) |
-| analog supply current with the converter disabled | at most 2 | 0.53571 | uA | ff_hot | 0.53571 | 0.53571 | met on the schematic (stretch) |
+| analog supply current with the converter disabled | at most 2 | 0.53743 | uA | ff_hot | 0.53743 | 0.53743 | met on the schematic (stretch) |
 | controller power from the flow at 16 MHz (not part of the 300 uW row) | no limit |  | uW |  |  |  | not measured (stretch) |
+
+The reference row's 1 LSB comes from its 0 mV input, which lies on the 511 to 512 transition: 511 through 10 ohm and 512 through 200 ohm in this run; the -100 mV and +100 mV inputs give the same code through both (470 and 553). The run before the latch was resized read 0 LSB on all three.
 
 ## Use
 
@@ -68,7 +70,7 @@ Other targets: `make tables` (gm/ID, fT, delay and on-resistance tables of the k
 
 ngspice 45 with XSPICE d_cosim and its Icarus shim (ivlng.vpi), Icarus Verilog 13, Yosys with read_slang, Python 3 with NumPy, GNU make, and the sky130A PDK under `$PDK_ROOT`. The project's sign-off is `signoff`, a tool the project needs but does not contain: `make test` runs `signoff run signoff/camber-sar.toml`, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`. CI (`.ci/run`) installs what is missing, builds the controller for co-simulation and runs `make test`.
 
-The last CI run took 423 s of wall time on 8 cores: the spec check 356 s and the planted fault 65 s. Its slowest bench run was wake at tt, 204 s from the first to the last file of its run folder, with the other benches running beside it.
+The last CI run took 350 s of wall time on 8 cores: the spec check 302 s and the planted fault 45 s. Its slowest bench run was wake at tt, 162 s from the first to the last file of its run folder, with the other benches running beside it.
 
 ## Documents
 
