@@ -1,5 +1,6 @@
 camber-sar abort: en cut in mid-frame and raised again, then cut after edge 13, -0.4 V in
 .include $ROOT/spice/sar_adc.spice
+.include $ROOT/spice/ctrl_io.spice
 .include $ROOT/spice/sar_ctrl_cosim.spice
 .model sar_ctrl_vvp d_cosim(simulation="ivlng" sim_args=["$ROOT/build/cosim/sar_ctrl.vvp"] delay=0.3n)
 * The cut times assume the first done at 1.856 us (edge 15 of the wake frame), which the deck checks.

@@ -1,5 +1,6 @@
 controller co-simulation smoke test: wake, frame timing, code and abort in ngspice
 
+.include $ROOT/spice/ctrl_io.spice
 .include $ROOT/spice/sar_ctrl_cosim.spice
 .model sar_ctrl_vvp d_cosim(simulation="ivlng" sim_args=["$ROOT/build/cosim/sar_ctrl.vvp"] delay=0.3n)
 

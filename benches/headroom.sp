@@ -14,16 +14,15 @@ Rn cm xn 300
 Cp xp 0 9.5p
 Cn xn 0 9.5p
 
+* COMPARATOR LOAD
+* the controller's receiver, as on cmp in the converter
+.include $ROOT/spice/ctrl_io.spice
+
 * DEVICE UNDER TEST
 Xpre xp xn outp outn ibias en vdd 0 preamp
 Xlatch outp outn 0 en cmpp cmpn vdd 0 latch
-Xloadp cmpp_b cmpp vdd 0 inverter_load
-Xloadn cmpn_b cmpn vdd 0 inverter_load
-
-.subckt inverter_load out in vdd vss
-XMp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends inverter_load
+Xloadp cmpp cmpp_b vdd 0 ctrl_receiver
+Xloadn cmpn cmpn_b vdd 0 ctrl_receiver
 
 .save v(outp) v(outn) v(xp) v(xpre.tail)
 .save @m.xpre.xmpairp.msky130_fd_pr__pfet_01v8_lvt[vds]

@@ -22,15 +22,14 @@ Rinn inn_source inn 30k
 Cinp inp 0 100f
 Cinn inn 0 100f
 
+* COMPARATOR LOAD
+* the controller's receiver, as on cmp in the converter
+.include $ROOT/spice/ctrl_io.spice
+
 * DEVICE UNDER TEST
 Xlatch inp inn clk en outp outn vdd 0 latch
-Xloadp outp_b outp vdd 0 inverter_load
-Xloadn outn_b outn vdd 0 inverter_load
-
-.subckt inverter_load out in vdd vss
-XMp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends inverter_load
+Xloadp outp outp_b vdd 0 ctrl_receiver
+Xloadn outn outn_b vdd 0 ctrl_receiver
 
 .save v(clk) v(inp) v(inn) v(outp) v(outn) i(vdd) v(xlatch.decide_r) v(xlatch.decide_s)
 

@@ -16,6 +16,10 @@ Ven en 0 {vdd}
 Ibias vdd ibias 10u
 Ibias_timing vdd ibias_timing 10u
 
+* COMPARATOR LOAD
+* the controller's receiver, as on cmp in the converter
+.include $ROOT/spice/ctrl_io.spice
+
 * PREAMPLIFIER AT THE CONVERSION COMMON MODE
 * source resistors are noiseless: x is a held capacitor node in the converter
 Vcm cm 0 {common}
@@ -27,8 +31,8 @@ Cn xn 0 9.5p
 Xpre xp xn outp outn ibias en vdd 0 preamp
 * latch held in reset as the preamplifier's load
 Xlatch outp outn 0 en cmpp cmpn vdd 0 latch
-Xloadp cmpp_b cmpp vdd 0 inverter_load
-Xloadn cmpn_b cmpn vdd 0 inverter_load
+Xloadp cmpp cmpp_b vdd 0 ctrl_receiver
+Xloadn cmpn cmpn_b vdd 0 ctrl_receiver
 
 * DECISION TIME
 * 1 mV at the preamplifier input, alternating sign, 16 MHz clock
@@ -42,8 +46,8 @@ Ctp txp 0 9.5p
 Ctn txn 0 9.5p
 Xpre_timing txp txn toutp toutn ibias_timing en vdd 0 preamp
 Xlatch_timing toutp toutn clk en tcmpp tcmpn vdd 0 latch
-Xloadp_timing tcmpp_b tcmpp vdd 0 inverter_load
-Xloadn_timing tcmpn_b tcmpn vdd 0 inverter_load
+Xloadp_timing tcmpp tcmpp_b vdd 0 ctrl_receiver
+Xloadn_timing tcmpn tcmpn_b vdd 0 ctrl_receiver
 
 * LATCH INPUT PAIR
 * input pair and tail as sized in the latch cell; the drains sit near vss through noiseless
@@ -62,11 +66,6 @@ XMlinp ldr lin ltail vdd sky130_fd_pr__pfet_01v8_lvt w={latch_input_w} l={latch_
 XMlinn lds lcm ltail vdd sky130_fd_pr__pfet_01v8_lvt w={latch_input_w} l={latch_input_l} nf=1 ad={latch_input_w*0.29} as={latch_input_w*0.29} pd={2*(latch_input_w+0.29)} ps={2*(latch_input_w+0.29)}
 Rldr ldr 0 1k noisy=0
 Rlds lds 0 1k noisy=0
-
-.subckt inverter_load out in vdd vss
-XMp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends inverter_load
 
 .control
 * decision time of the second edge (inp > inn), clock to outp at half supply

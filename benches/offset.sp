@@ -10,6 +10,10 @@ Ibias vdd ibias 10u
 Vclock clock_source 0 PULSE(0 {vdd} 0.5u 1n 1n 30.25n 62.5n)
 Rclock clock_source clk 50
 
+* COMPARATOR LOAD
+* the controller's receiver, as on cmp in the converter
+.include $ROOT/spice/ctrl_io.spice
+
 * COMPARATOR
 * inp - inn ramps from -20 mV to +20 mV over 160 edges: 0.25 mV an edge
 Vcm cm 0 {common}
@@ -21,8 +25,8 @@ Cp xp 0 9.5p
 Cn xn 0 9.5p
 Xpre xp xn outp outn ibias en vdd 0 preamp
 Xlatch outp outn clk en cmpp cmpn vdd 0 latch
-Xloadp cmpp_b cmpp vdd 0 inverter_load
-Xloadn cmpn_b cmpn vdd 0 inverter_load
+Xloadp cmpp cmpp_b vdd 0 ctrl_receiver
+Xloadn cmpn cmpn_b vdd 0 ctrl_receiver
 
 * LATCH ALONE
 * its own mismatch draw at the preamplifier's output common mode, -60 mV to +60 mV
@@ -33,13 +37,8 @@ Rln lcm ln 30k
 Clp lp 0 100f
 Cln ln 0 100f
 Xlatch_alone lp ln clk en lcmpp lcmpn vdd 0 latch
-Xloadp_alone lcmpp_b lcmpp vdd 0 inverter_load
-Xloadn_alone lcmpn_b lcmpn vdd 0 inverter_load
-
-.subckt inverter_load out in vdd vss
-XMp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends inverter_load
+Xloadp_alone lcmpp lcmpp_b vdd 0 ctrl_receiver
+Xloadn_alone lcmpn lcmpn_b vdd 0 ctrl_receiver
 
 .control
 * PREAMPLIFIER ALONE

@@ -1,5 +1,6 @@
 camber-sar powerdown: en low, clock running, bias off; mean supply current after reset
 .include $ROOT/spice/sar_adc.spice
+.include $ROOT/spice/ctrl_io.spice
 .include $ROOT/spice/sar_ctrl_cosim.spice
 .model sar_ctrl_vvp d_cosim(simulation="ivlng" sim_args=["$ROOT/build/cosim/sar_ctrl.vvp"] delay=0.3n)
 .param vd=0.3 rref=10 t_en=1 t_cut=2 t_back=3 t_last=4

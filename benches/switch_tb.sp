@@ -5,24 +5,19 @@ Vdd vdd 0 {vdd}
 Vref vref_source 0 {vrefp}
 Rref vref_source vrefp 10
 
-* PHASE BUFFER
-* Stands in for the controller's output buffers: two inverters from vdd.
-.subckt phase_buffer in out vdd vss
-XMn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends phase_buffer
+* PHASE BUFFERS
+* Phases and bit controls pass through the controller's own output buffer.
+.include $ROOT/spice/ctrl_io.spice
 
 * PHASES
 Von on_source 0 pulse(0 {vdd} 20n 1n 1n 300n 1u)
-Xbuffer_on on_source on vdd 0 phase_buffer
+Xbuffer_on on_source on vdd 0 ctrl_buffer
 Vrst rst_source 0 pulse({vdd} 0 50n 1n 1n 1u 2u)
-Xbuffer_rst rst_source rst vdd 0 phase_buffer
-Xbuffer_rst_on vdd rst_on vdd 0 phase_buffer
-Xbuffer_rst_off 0 rst_off vdd 0 phase_buffer
-Xbuffer_hold_on 0 hold_on vdd 0 phase_buffer
-Xbuffer_hold_off vdd hold_off vdd 0 phase_buffer
+Xbuffer_rst rst_source rst vdd 0 ctrl_buffer
+Xbuffer_rst_on vdd rst_on vdd 0 ctrl_buffer
+Xbuffer_rst_off 0 rst_off vdd 0 ctrl_buffer
+Xbuffer_hold_on 0 hold_on vdd 0 ctrl_buffer
+Xbuffer_hold_off vdd hold_off vdd 0 ctrl_buffer
 
 * BOOTSTRAP RON, INPUT 0 TO 1.2 V
 * Each copy has its output forced 10 mV under its input once the gate has boosted.
@@ -67,9 +62,9 @@ XCunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * The MSB bottom rises at 100 ns and falls again at 200 ns; the array floats on x with its sampling plates held at vrefp.
 * Rising first keeps x above vss, as in a conversion.
 Vmsb msb_source 0 pwl(0 {vdd} 100n {vdd} 101n 0 200n 0 201n {vdd})
-Xbuffer_msb msb_source msb_in vdd 0 phase_buffer
-Xbuffer_low vdd low_in vdd 0 phase_buffer
-Xbuffer_high 0 high_in vdd 0 phase_buffer
+Xbuffer_msb msb_source msb_in vdd 0 ctrl_buffer
+Xbuffer_low vdd low_in vdd 0 ctrl_buffer
+Xbuffer_high 0 high_in vdd 0 ctrl_buffer
 Xreset_array xp xn rst 0 top_reset
 Xhold_array sp sn hold_on vrefp hold_sw
 Xarray xp xn sp sn p8 p7 p6 p5 p4 p3 p2 p1 p0 n8 n7 n6 n5 n4 n3 n2 n1 n0 0 cdac

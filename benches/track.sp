@@ -5,14 +5,9 @@ Vdd vdd 0 {vdd}
 Vref vref_source 0 {vrefp}
 Rref vref_source vrefp 10
 
-* PHASE BUFFER
-* Stands in for the controller's output buffers: two inverters from vdd.
-.subckt phase_buffer in out vdd vss
-XMn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends phase_buffer
+* PHASE BUFFERS
+* Phases and bit controls pass through the controller's own output buffer.
+.include $ROOT/spice/ctrl_io.spice
 
 * FRONT END
 * Phases and bit controls arrive as 0/vdd levels and pass through their own buffers.
@@ -20,32 +15,32 @@ XMp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=
 .subckt front_end inp_source inn_source on_source rst_source holdb_source p8_source n8_source p7_source n7_source vdd vrefp xp xn sp sn
 Rinp inp_source inp 50
 Rinn inn_source inn 50
-Xbuffer_on on_source on vdd 0 phase_buffer
-Xbuffer_rst rst_source rst vdd 0 phase_buffer
-Xbuffer_holdb holdb_source holdb vdd 0 phase_buffer
+Xbuffer_on on_source on vdd 0 ctrl_buffer
+Xbuffer_rst rst_source rst vdd 0 ctrl_buffer
+Xbuffer_holdb holdb_source holdb vdd 0 ctrl_buffer
 Xbp inp sp on vdd 0 bootstrap
 Xbn inn sn on vdd 0 bootstrap
 Xreset xp xn rst 0 top_reset
 Xhold sp sn holdb vrefp hold_sw
 Xarray xp xn sp sn p8 p7 p6 p5 p4 p3 p2 p1 p0 n8 n7 n6 n5 n4 n3 n2 n1 n0 0 cdac
-Xbuffer_p8 p8_source p8_in vdd 0 phase_buffer
-Xbuffer_p7 p7_source p7_in vdd 0 phase_buffer
-Xbuffer_p6 vdd p6_in vdd 0 phase_buffer
-Xbuffer_p5 vdd p5_in vdd 0 phase_buffer
-Xbuffer_p4 vdd p4_in vdd 0 phase_buffer
-Xbuffer_p3 vdd p3_in vdd 0 phase_buffer
-Xbuffer_p2 vdd p2_in vdd 0 phase_buffer
-Xbuffer_p1 vdd p1_in vdd 0 phase_buffer
-Xbuffer_p0 vdd p0_in vdd 0 phase_buffer
-Xbuffer_n8 n8_source n8_in vdd 0 phase_buffer
-Xbuffer_n7 n7_source n7_in vdd 0 phase_buffer
-Xbuffer_n6 vdd n6_in vdd 0 phase_buffer
-Xbuffer_n5 vdd n5_in vdd 0 phase_buffer
-Xbuffer_n4 vdd n4_in vdd 0 phase_buffer
-Xbuffer_n3 vdd n3_in vdd 0 phase_buffer
-Xbuffer_n2 vdd n2_in vdd 0 phase_buffer
-Xbuffer_n1 vdd n1_in vdd 0 phase_buffer
-Xbuffer_n0 vdd n0_in vdd 0 phase_buffer
+Xbuffer_p8 p8_source p8_in vdd 0 ctrl_buffer
+Xbuffer_p7 p7_source p7_in vdd 0 ctrl_buffer
+Xbuffer_p6 vdd p6_in vdd 0 ctrl_buffer
+Xbuffer_p5 vdd p5_in vdd 0 ctrl_buffer
+Xbuffer_p4 vdd p4_in vdd 0 ctrl_buffer
+Xbuffer_p3 vdd p3_in vdd 0 ctrl_buffer
+Xbuffer_p2 vdd p2_in vdd 0 ctrl_buffer
+Xbuffer_p1 vdd p1_in vdd 0 ctrl_buffer
+Xbuffer_p0 vdd p0_in vdd 0 ctrl_buffer
+Xbuffer_n8 n8_source n8_in vdd 0 ctrl_buffer
+Xbuffer_n7 n7_source n7_in vdd 0 ctrl_buffer
+Xbuffer_n6 vdd n6_in vdd 0 ctrl_buffer
+Xbuffer_n5 vdd n5_in vdd 0 ctrl_buffer
+Xbuffer_n4 vdd n4_in vdd 0 ctrl_buffer
+Xbuffer_n3 vdd n3_in vdd 0 ctrl_buffer
+Xbuffer_n2 vdd n2_in vdd 0 ctrl_buffer
+Xbuffer_n1 vdd n1_in vdd 0 ctrl_buffer
+Xbuffer_n0 vdd n0_in vdd 0 ctrl_buffer
 Xdp8 p8_in p8 vrefp 0 driver weight=256
 Xdp7 p7_in p7 vrefp 0 driver weight=128
 Xdp6 p6_in p6 vrefp 0 driver weight=64

@@ -1,5 +1,6 @@
 camber-sar wake: en and the bias rise at 0.5 us from the true off state, +0.3 V in
 .include $ROOT/spice/sar_adc.spice
+.include $ROOT/spice/ctrl_io.spice
 .include $ROOT/spice/sar_ctrl_cosim.spice
 .model sar_ctrl_vvp d_cosim(simulation="ivlng" sim_args=["$ROOT/build/cosim/sar_ctrl.vvp"] delay=0.3n)
 .param vd=0.3 rref=10 t_en=0.5u t_cut=1 t_back=2 t_last=3

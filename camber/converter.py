@@ -18,6 +18,7 @@ def bench_body(vd, t_stop_ns, rref=10.0):
     """The shared converter bench with one DC input, en at 0.2 us; saves done and the code bits."""
     return f"""
 .include {ROOT}/spice/sar_adc.spice
+.include {ROOT}/spice/ctrl_io.spice
 .include {ROOT}/spice/sar_ctrl_cosim.spice
 .model sar_ctrl_vvp d_cosim(simulation="ivlng" sim_args=["{ROOT}/build/cosim/sar_ctrl.vvp"] delay=0.3n)
 .param vd={vd} rref={rref} t_en={EN_RISE_NS}n t_cut=1 t_back=2 t_last=3

@@ -8,7 +8,7 @@ from .corners import ROOT, header, resolve_or_report, run_ngspice
 
 
 # Included by the decks themselves, as under sign-off
-TOP_FILES = {"sar_adc.spice", "sar_ctrl_cosim.spice"}
+TOP_FILES = {"sar_adc.spice", "sar_ctrl_cosim.spice", "ctrl_io.spice"}
 
 
 def cells_text():

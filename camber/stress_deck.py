@@ -8,7 +8,7 @@ from .corners import ROOT
 
 def build():
     track=(ROOT / 'benches/track.sp').read_text()
-    front=track[track.index('* PHASE BUFFER'):track.index('* FRAME TIMING')]
+    front=track[track.index('* PHASE BUFFERS'):track.index('* FRAME TIMING')]
     boot=[]
     for line in open(ROOT / 'spice/bootstrap.spice'):
         m=re.match(r"XM(\S+) (\S+) (\S+) (\S+) (\S+) ",line)

@@ -24,6 +24,10 @@
 .param l_small=0.15
 * gate discharge: long, so the gate comes down over a few ns and the top plate can follow
 .param l_discharge=1
+* discharge midpoint cap: nfet gate of about 5 fF, above the discharge device's gate coupling, so the rising onb no longer kicks the midpoint over vdd (stress bench, ff_hot)
+.param w_midcap=0.6
+* discharge midpoint cap: length as the discharge device's
+.param l_midcap=1
 * boost cap bottom discharge
 .param w_bottom=1
 * on inverter: PMOS twice the minimum NMOS
@@ -69,6 +73,8 @@ XMcharge_feed charge_gate feed top top sky130_fd_pr__pfet_01v8 w={w_small} l={l_
 * The cascode at vdd keeps the discharge device under vdd while the gate is boosted.
 * The long discharge device slows the fall, so the tap opens and the top plate comes down before the gate is far below it.
 XMcascode gate vdd mid vss sky130_fd_pr__nfet_01v8 w={w_small} l={l_small} nf=1 ad={w_small*0.29} as={w_small*0.29} pd={2*(w_small+0.29)} ps={2*(w_small+0.29)}
+* The midpoint floats while the gate is boosted; its own cap holds it under vdd when onb rises.
+XMmidcap vss mid vss vss sky130_fd_pr__nfet_01v8 w={w_midcap} l={l_midcap} nf=1 ad={w_midcap*0.29} as={w_midcap*0.29} pd={2*(w_midcap+0.29)} ps={2*(w_midcap+0.29)}
 XMdischarge mid onb vss vss sky130_fd_pr__nfet_01v8 w={w_small} l={l_discharge} nf=1 ad={w_small*0.29} as={w_small*0.29} pd={2*(w_small+0.29)} ps={2*(w_small+0.29)}
 
 * PRECHARGE GATE DISCHARGE

@@ -32,9 +32,8 @@ Xdrv_n0 ndrv0 n0 vrefp vss driver weight=1
 * COMPARATOR
 Xpre xp xn pre_p pre_n ibias aon vdd vss preamp
 Xlatch pre_p pre_n clk aon cmp cmpb vdd vss latch
-* cmpb has no other load, so it gets the same gate as cmp
-XMlp cmpb_load cmpb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMln cmpb_load cmpb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* cmpb has no other load, so it gets the controller's receiver, as cmp does
+Xload_cmpb cmpb cmpb_load vdd vss ctrl_receiver
 
 * CONTROLLER
 Xctrl clk rst_n en cmp trk rst holdb aon pdrv8 pdrv7 pdrv6 pdrv5 pdrv4 pdrv3 pdrv2 pdrv1 pdrv0 ndrv8 ndrv7 ndrv6 ndrv5 ndrv4 ndrv3 ndrv2 ndrv1 ndrv0 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done busy vdd vss sar_ctrl

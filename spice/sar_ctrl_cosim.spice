@@ -1,39 +1,11 @@
 .subckt sar_ctrl clk rst_n en cmp trk rst holdb aon pdrv8 pdrv7 pdrv6 pdrv5 pdrv4 pdrv3 pdrv2 pdrv1 pdrv0 ndrv8 ndrv7 ndrv6 ndrv5 ndrv4 ndrv3 ndrv2 ndrv1 ndrv0 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done busy vdd vss
-* BEGIN SIZES
-* receivers: an inv_1 of the standard cells, so the latch and the bench drive a real gate
-.param receiver_n_w=0.65
-* receivers: pfet 1.5x the nfet for a mid-supply threshold
-.param receiver_p_w=1
-* buffer first stage: inv_1 behind the bridge, fanout 4 to the second stage
-.param first_n_w=0.65
-* buffer first stage: pfet 1.5x the nfet
-.param first_p_w=1
-* buffer second stage: inv_4, under 0.5 ns edges into the 20 to 50 fF of a switch gate or driver input
-.param second_n_w=2.6
-* buffer second stage: pfet 1.5x the nfet
-.param second_p_w=4
-* every stage: 0.18 um, because at 0.15 um each inverter leaks about 100 nA at ff_hot, over 2 uA in all with en low
-.param logic_l=0.18
-* END SIZES
-
-* STAGES
-.subckt receiver in out vdd vss
-XMp out in vdd vdd sky130_fd_pr__pfet_01v8 w={receiver_p_w} l={logic_l} nf=1 ad={receiver_p_w*0.29} as={receiver_p_w*0.29} pd={2*(receiver_p_w+0.29)} ps={2*(receiver_p_w+0.29)}
-XMn out in vss vss sky130_fd_pr__nfet_01v8 w={receiver_n_w} l={logic_l} nf=1 ad={receiver_n_w*0.29} as={receiver_n_w*0.29} pd={2*(receiver_n_w+0.29)} ps={2*(receiver_n_w+0.29)}
-.ends receiver
-
-.subckt buffer in out vdd vss
-XMp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w={first_p_w} l={logic_l} nf=1 ad={first_p_w*0.29} as={first_p_w*0.29} pd={2*(first_p_w+0.29)} ps={2*(first_p_w+0.29)}
-XMn1 mid in vss vss sky130_fd_pr__nfet_01v8 w={first_n_w} l={logic_l} nf=1 ad={first_n_w*0.29} as={first_n_w*0.29} pd={2*(first_n_w+0.29)} ps={2*(first_n_w+0.29)}
-XMp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w={second_p_w} l={logic_l} nf=1 ad={second_p_w*0.29} as={second_p_w*0.29} pd={2*(second_p_w+0.29)} ps={2*(second_p_w+0.29)}
-XMn2 out mid vss vss sky130_fd_pr__nfet_01v8 w={second_n_w} l={logic_l} nf=1 ad={second_n_w*0.29} as={second_n_w*0.29} pd={2*(second_n_w+0.29)} ps={2*(second_n_w+0.29)}
-.ends buffer
+* The receivers and buffers are in ctrl_io.spice, which the including deck also includes.
 
 * INPUT RECEIVERS
-Xreceive_clk clk clk_bar vdd vss receiver
-Xreceive_rst_n rst_n rst_n_bar vdd vss receiver
-Xreceive_en en en_bar vdd vss receiver
-Xreceive_cmp cmp cmp_bar vdd vss receiver
+Xreceive_clk clk clk_bar vdd vss ctrl_receiver
+Xreceive_rst_n rst_n rst_n_bar vdd vss ctrl_receiver
+Xreceive_en en en_bar vdd vss ctrl_receiver
+Xreceive_cmp cmp cmp_bar vdd vss ctrl_receiver
 
 * BRIDGES AND CONTROLLER
 * The receivers invert, so the controller takes each input bit inverted back.
@@ -49,26 +21,26 @@ Astatus [code9_bit code8_bit code7_bit code6_bit code5_bit code4_bit code3_bit c
 .model sar_ctrl_output dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=0.2n t_fall=0.2n)
 
 * OUTPUT BUFFERS
-Xbuffer_trk trk_level trk vdd vss buffer
-Xbuffer_rst rst_level rst vdd vss buffer
-Xbuffer_holdb holdb_level holdb vdd vss buffer
-Xbuffer_aon aon_level aon vdd vss buffer
-Xbuffer_pdrv8 pdrv8_level pdrv8 vdd vss buffer
-Xbuffer_pdrv7 pdrv7_level pdrv7 vdd vss buffer
-Xbuffer_pdrv6 pdrv6_level pdrv6 vdd vss buffer
-Xbuffer_pdrv5 pdrv5_level pdrv5 vdd vss buffer
-Xbuffer_pdrv4 pdrv4_level pdrv4 vdd vss buffer
-Xbuffer_pdrv3 pdrv3_level pdrv3 vdd vss buffer
-Xbuffer_pdrv2 pdrv2_level pdrv2 vdd vss buffer
-Xbuffer_pdrv1 pdrv1_level pdrv1 vdd vss buffer
-Xbuffer_pdrv0 pdrv0_level pdrv0 vdd vss buffer
-Xbuffer_ndrv8 ndrv8_level ndrv8 vdd vss buffer
-Xbuffer_ndrv7 ndrv7_level ndrv7 vdd vss buffer
-Xbuffer_ndrv6 ndrv6_level ndrv6 vdd vss buffer
-Xbuffer_ndrv5 ndrv5_level ndrv5 vdd vss buffer
-Xbuffer_ndrv4 ndrv4_level ndrv4 vdd vss buffer
-Xbuffer_ndrv3 ndrv3_level ndrv3 vdd vss buffer
-Xbuffer_ndrv2 ndrv2_level ndrv2 vdd vss buffer
-Xbuffer_ndrv1 ndrv1_level ndrv1 vdd vss buffer
-Xbuffer_ndrv0 ndrv0_level ndrv0 vdd vss buffer
+Xbuffer_trk trk_level trk vdd vss ctrl_buffer
+Xbuffer_rst rst_level rst vdd vss ctrl_buffer
+Xbuffer_holdb holdb_level holdb vdd vss ctrl_buffer
+Xbuffer_aon aon_level aon vdd vss ctrl_buffer
+Xbuffer_pdrv8 pdrv8_level pdrv8 vdd vss ctrl_buffer
+Xbuffer_pdrv7 pdrv7_level pdrv7 vdd vss ctrl_buffer
+Xbuffer_pdrv6 pdrv6_level pdrv6 vdd vss ctrl_buffer
+Xbuffer_pdrv5 pdrv5_level pdrv5 vdd vss ctrl_buffer
+Xbuffer_pdrv4 pdrv4_level pdrv4 vdd vss ctrl_buffer
+Xbuffer_pdrv3 pdrv3_level pdrv3 vdd vss ctrl_buffer
+Xbuffer_pdrv2 pdrv2_level pdrv2 vdd vss ctrl_buffer
+Xbuffer_pdrv1 pdrv1_level pdrv1 vdd vss ctrl_buffer
+Xbuffer_pdrv0 pdrv0_level pdrv0 vdd vss ctrl_buffer
+Xbuffer_ndrv8 ndrv8_level ndrv8 vdd vss ctrl_buffer
+Xbuffer_ndrv7 ndrv7_level ndrv7 vdd vss ctrl_buffer
+Xbuffer_ndrv6 ndrv6_level ndrv6 vdd vss ctrl_buffer
+Xbuffer_ndrv5 ndrv5_level ndrv5 vdd vss ctrl_buffer
+Xbuffer_ndrv4 ndrv4_level ndrv4 vdd vss ctrl_buffer
+Xbuffer_ndrv3 ndrv3_level ndrv3 vdd vss ctrl_buffer
+Xbuffer_ndrv2 ndrv2_level ndrv2 vdd vss ctrl_buffer
+Xbuffer_ndrv1 ndrv1_level ndrv1 vdd vss ctrl_buffer
+Xbuffer_ndrv0 ndrv0_level ndrv0 vdd vss ctrl_buffer
 .ends sar_ctrl

@@ -19,10 +19,12 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **Discharge midpoint collapsed while the gate was at 3.1 V,** putting 2.67 V across the long cascode (stress bench, ff_hot). The long channel moved to the lower discharge device and the cascode is minimum length.
 - **Tracking bench drove the wrong bits.** Its converter copy took the MSB waveforms on the ports of bits 8 and 7 in the wrong order, so the n-side MSB never moved and the p-side bit 7 started the first frame at vrefp instead of vss, against the bench's own comment. The ports now follow the front end's order (the p-side MSB falls at edge 5, the n-side bit 7 rises at edge 6). After the fix the residual at the sampling edge reads 1.0e-6 LSB at ss_cold and 3.2e-6 LSB at ss_hot, and the held difference 0 LSB at both (signoff sim, track bench); before it the held difference read 0.00009 LSB.
 - **False overstress in the stress bench.** Trapezoidal integration rang on small floating nodes and showed 3.1 to 3.96 V spikes (ff_hot). The stress bench integrates with Gear.
-- **Device stress above 1.98 V at ff_hot (open).** With VDD at 1.98 V, any node that leaves the rails stresses a device whose gate sits on a rail. When the n-side MSB falls, the other bottom plates of that side are kicked about 0.16 V below vss, x dips to -0.15 V under the reset switches, and the -25 mV input of the 1.25 V test stands under the hold switch's gate at VDD. The stress bench reads 2.13 V at worst (`signoff sim` and `make review`, ff_hot). It is listed as open in the review table and on the pending list.
+- **Discharge midpoint kicked over vdd by a faster on edge.** Once the benches drove the switches through the controller's own output buffer (an inv_4, not the bench's weaker stand-in), the falling on edge made onb rise in well under a nanosecond, and the discharge device's gate coupled the floating midpoint under the cascode from 1.66 V to 2.14 V while the gate was still boosted (stress bench, ff_hot). An nfet gate of about 5 fF (0.6/1 um) on the midpoint holds it at 1.61 V at worst. The switch gate now ramps in 33.4 ns at ss_cold (29.0 ns before) and the bootstrap's largest on-resistance rose from 175.3 to 175.9 ohm (switch bench, ss_cold).
+- **Device stress above 1.98 V at ff_hot (open).** With VDD at 1.98 V, any node that leaves the rails stresses a device whose gate sits on a rail. When the n-side MSB falls, the other bottom plates of that side are kicked about 0.16 V below vss, x dips to -0.12 V under the reset switches, and the -25 mV input of the 1.25 V test stands under the hold switch's gate at VDD. The stress bench read 2.13 V at worst with the bench's own phase buffers, 2.14 V with the controller's (the discharge-midpoint kick above), and reads 2.10 V with the midpoint cap (`make review`, ff_hot); the lowest x also moved, from -0.145 V to -0.124 V, with the midpoint cap, and the cause of that is not traced yet. It is listed as open in the review table and on the pending list.
 
 ## Controller and co-simulation
 
+- **Benches drove and loaded the blocks with inverters of their own.** The tracking, switch and stress benches drove phases and bits through a two-inverter stand-in of 0.42/0.84 and 1/2 um at 0.15 um, while the controller's output buffer is 0.65/1 and 2.6/4 um at 0.18 um; the comparator benches and the converter's unused latch output were loaded with a 0.42/0.84 um inverter, while the controller's receiver on cmp is 0.65/1 um at 0.18 um. Each deck carried its own copy. The receiver and the buffer now live in one file of their own, which the co-simulation wrapper and every such bench include, so a bench drives and loads a block as the converter does. The stronger edge showed the discharge-midpoint kick above.
 - **Abort seen one cycle late.** Acting on the second synchroniser flop alone, an en fall just after edge 13 reached the controller only at edge 0, so that frame raised done on a decision made without bias. Start, abort and the fall of busy now use both synchroniser flops (en_s and en_meta). An en pulse shorter than about a cycle therefore starts no frame.
 - **d_cosim hung on a 34-bit output vector.** ngspice 45's Icarus shim passes at most 32 bits a port. The wrapper has one input vector and two output vectors (drive and status), flat on the SPICE side.
 - **Reset missed at time zero.** With rst_n low from the start, the asynchronous reset saw no edge and the outputs stayed unknown until the first clock. The testbench and the converter benches drive rst_n from low to high after the clock runs; the controller's port description asks the host for a reset pulse.
