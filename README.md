@@ -23,9 +23,9 @@ Figures of the last CI run on a clean clone (2026-12-24, `.ci/run`, 8 cores), co
 | six DC inputs across full scale, worst error after offset and gain removal, extracted core (1 LSB = 2.34 mV) | at most 1 | 0.3837 | LSB | tt | 0.3837 | 0.3837 | met on the schematic |
 | end of the first correct conversion after enable | at most 2 | 1.6674 | us | ss_cold | 1.6672 | 1.6674 | met on the schematic |
 | three mid-scale codes with Vrefp through 200 ohm against 10 ohm, no buffer | at most 1 | 1 | LSB | ss_hot | 1 | 1 | met on the schematic |
-| analog supply plus reference power at 1 MS/s | at most 300 | 109.66 | uW | tt | 109.66 | 109.66 | met on the schematic |
+| analog supply plus reference power at 1 MS/s | at most 300 | 109.72 | uW | tt | 109.72 | 109.72 | met on the schematic |
 | comparator input-referred noise: preamplifier .noise plus latch noise over preamplifier gain | at most 0.6 | 0.21233 | mV | ss_hot | 0.21233 | 0.21233 | met on the schematic |
-| comparator offset, mean plus and minus three sigma over fixed-seed mismatch, no trim | at least -12, at most 12 | 5.122 | mV | tt, 3sigma of 50 samples | -5.12 | 5.122 | met on the schematic |
+| comparator offset, mean plus and minus three sigma over fixed-seed mismatch, no trim | at least -12, at most 12 | -5.2753 | mV | tt, 3sigma of 50 samples | -5.2753 | 5.1886 | met on the schematic |
 | model SNDR near 490 kHz with capacitor mismatch, kT/C, switch resistance, comparator noise and offset, reference settling | at least 55 |  | dB |  |  |  | not measured |
 | noise-free model codes against the transistors on the six DC inputs | at most 1 |  | LSB |  |  |  | not measured |
 | failed cases of the controller's cocotb bench and Icarus reset test | at most 0 |  |  |  |  |  | not measured |
@@ -70,7 +70,7 @@ Other targets: `make tables` (gm/ID, fT, delay and on-resistance tables of the k
 
 ngspice 45 with XSPICE d_cosim and its Icarus shim (ivlng.vpi), Icarus Verilog 13, Yosys with read_slang, Python 3 with NumPy, GNU make, and the sky130A PDK under `$PDK_ROOT`. The project's sign-off is `signoff`, a tool the project needs but does not contain: `make test` runs `signoff run signoff/camber-sar.toml`, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`. CI (`.ci/run`) installs what is missing, builds the controller for co-simulation and runs `make test`.
 
-The last CI run took 350 s of wall time on 8 cores: the spec check 302 s and the planted fault 45 s. Its slowest bench run was wake at tt, 162 s from the first to the last file of its run folder, with the other benches running beside it.
+The last CI run took 388 s of wall time on 8 cores: the spec check 330 s and the planted fault 55 s. Its slowest bench run was wake at ff_hot, 183 s from the first to the last file of its run folder, with the other benches running beside it.
 
 ## Documents
 
