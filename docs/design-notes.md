@@ -24,7 +24,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 ## Controller and co-simulation
 
-- **Benches drove and loaded the blocks with inverters of their own.** The tracking, switch and stress benches drove phases and bits through a two-inverter stand-in of 0.42/0.84 and 1/2 um at 0.15 um, while the controller's output buffer is 0.65/1 and 2.6/4 um at 0.18 um; the comparator benches and the converter's unused latch output were loaded with a 0.42/0.84 um inverter, while the controller's receiver on cmp is 0.65/1 um at 0.18 um. Each deck carried its own copy. The receiver and the buffer now live in one file of their own, which the co-simulation wrapper and every such bench include, so a bench drives and loads a block as the converter does. The stronger edge showed the discharge-midpoint kick above.
+- **Benches drove and loaded the blocks with inverters of their own.** The tracking, switch and stress benches drove phases and bits through a two-inverter stand-in of 0.42/0.84 and 1/2 um at 0.15 um, while the controller's output buffer is 0.65/1 and 2.6/4 um at 0.18 um; the comparator benches and the converter's unused latch output were loaded with a 0.42/0.84 um inverter, while the controller's receiver on cmp is 0.65/1 um at 0.18 um. Each deck carried its own copy. The receiver and the buffer now live in one file of their own, which the co-simulation wrapper and every such bench include, so a bench drives and loads a block as the converter does. The stronger edge showed the discharge-midpoint kick above. With the receiver as its load the latch bench resolves 3 mV in 2.13 ns at ss_cold (2.11 ns before), and with the real buffer the 256-unit bit settles in 19.2 ns at ss_cold (19.1 ns before) (latch and switch benches, `python3 -m camber.run`, ss_cold).
 - **Abort seen one cycle late.** Acting on the second synchroniser flop alone, an en fall just after edge 13 reached the controller only at edge 0, so that frame raised done on a decision made without bias. Start, abort and the fall of busy now use both synchroniser flops (en_s and en_meta). An en pulse shorter than about a cycle therefore starts no frame.
 - **d_cosim hung on a 34-bit output vector.** ngspice 45's Icarus shim passes at most 32 bits a port. The wrapper has one input vector and two output vectors (drive and status), flat on the SPICE side.
 - **Reset missed at time zero.** With rst_n low from the start, the asynchronous reset saw no edge and the outputs stayed unknown until the first clock. The testbench and the converter benches drive rst_n from low to high after the clock runs; the controller's port description asks the host for a reset pulse.
