@@ -14,6 +14,7 @@ CORNERS = {
     "ss_hot": dict(process="ss", vdd=1.62, temp=85, rescap="high"),
     "ss_cold": dict(process="ss", vdd=1.62, temp=-40, rescap="high"),
     "ff_hot": dict(process="ff", vdd=1.98, temp=85, rescap="low"),
+    "fs_hot": dict(process="fs", vdd=1.62, temp=85, rescap="high"),
 }
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -37,10 +38,13 @@ def resolve(corner="tt", vdd=None, temp=None):
         c = dict(process=corner, vdd=1.80, temp=27, rescap=RESCAP_OF_PROCESS[corner])
     else:
         raise CornerError(f"unknown corner '{corner}': use one of {', '.join(list(CORNERS) + [p for p in PROCESSES if p not in CORNERS])}")
-    if vdd is not None:
-        c["vdd"] = float(vdd)
-    if temp is not None:
-        c["temp"] = float(temp)
+    for key, value, unit in (("vdd", vdd, "V"), ("temp", temp, "C")):
+        if value is None:
+            continue
+        try:
+            c[key] = float(value)
+        except (TypeError, ValueError):
+            raise CornerError(f"{key.upper()}={value!r} is not a number in {unit}") from None
     if not VDD_RANGE[0] - 1e-9 <= c["vdd"] <= VDD_RANGE[1] + 1e-9:
         raise CornerError(f"VDD={c['vdd']} V is outside the specification's {VDD_RANGE[0]} to {VDD_RANGE[1]} V")
     if not TEMP_RANGE[0] <= c["temp"] <= TEMP_RANGE[1]:
@@ -65,7 +69,9 @@ def from_environment():
 
 
 def pdk_combined():
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise FileNotFoundError("PDK_ROOT is not set: point it at the folder that holds sky130A")
     path = Path(pdk) / "sky130A" / "libs.tech" / "combined"
     if not path.is_dir():
         raise FileNotFoundError(f"no sky130A combined models under {path}")
