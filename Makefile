@@ -10,6 +10,7 @@ TEMP ?=
 all: cosim
 
 include rtl/Makefile.inc
+include layout/Makefile.inc
 
 cosim: ctrl-cosim
 

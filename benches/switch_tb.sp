@@ -45,13 +45,13 @@ Xboot6 in6 out6 on vdd 0 bootstrap
 
 * TOP RESET RON AND OFF LEAKAGE
 Vreset_on reset_on_x 0 0.01
-Xreset_on reset_on_x reset_on_x rst_on 0 top_reset
+Xreset_on reset_on_x reset_on_x rst_on vrefp 0 top_reset
 Vreset_off reset_off_x 0 0.6
-Xreset_off reset_off_x reset_off_x rst_off 0 top_reset
+Xreset_off reset_off_x reset_off_x rst_off vrefp 0 top_reset
 
 * HOLD SWITCH RON
 Vhold hold_s 0 {vrefp-0.01}
-Xhold hold_s hold_s hold_on vrefp hold_sw
+Xhold hold_s hold_s hold_on vrefp 0 hold_sw
 
 * UNIT CAPACITOR
 * A 1 V/ns ramp on one unit gives its capacitance at this corner.
@@ -65,8 +65,8 @@ Vmsb msb_source 0 pwl(0 {vdd} 100n {vdd} 101n 0 200n 0 201n {vdd})
 Xbuffer_msb msb_source msb_in vdd 0 ctrl_buffer
 Xbuffer_low vdd low_in vdd 0 ctrl_buffer
 Xbuffer_high 0 high_in vdd 0 ctrl_buffer
-Xreset_array xp xn rst 0 top_reset
-Xhold_array sp sn hold_on vrefp hold_sw
+Xreset_array xp xn rst vrefp 0 top_reset
+Xhold_array sp sn hold_on vrefp 0 hold_sw
 Xarray xp xn sp sn p8 p7 p6 p5 p4 p3 p2 p1 p0 n8 n7 n6 n5 n4 n3 n2 n1 n0 0 cdac
 Xdp8 msb_in p8 vrefp 0 driver weight=256
 Xdp7 low_in p7 vrefp 0 driver weight=128

@@ -20,9 +20,21 @@ Xbuffer_rst rst_source rst vdd 0 ctrl_buffer
 Xbuffer_holdb holdb_source holdb vdd 0 ctrl_buffer
 Xbp inp sp on vdd 0 bootstrap
 Xbn inn sn on vdd 0 bootstrap
-Xreset xp xn rst 0 top_reset
-Xhold sp sn holdb vrefp hold_sw
+Xreset xp xn rst vrefp 0 top_reset
+Xhold sp sn holdb vrefp 0 hold_sw
 Xarray xp xn sp sn p8 p7 p6 p5 p4 p3 p2 p1 p0 n8 n7 n6 n5 n4 n3 n2 n1 n0 0 cdac
+* the preamplifier on x, biased and enabled as during a conversion
+Ibias vdd ibias 10u
+Xpre xp xn pre_p pre_n ibias vdd vdd 0 preamp
+Xlatch pre_p pre_n 0 vdd cmpp cmpn vdd 0 latch
+* estimated routes as in the converter: x 40 um, sp and sn 50 um, phases 100 to 200 um, at 0.15 fF/um
+Cwire_xp xp 0 6f
+Cwire_xn xn 0 6f
+Cwire_sp sp 0 7.5f
+Cwire_sn sn 0 7.5f
+Cwire_on on 0 30f
+Cwire_rst rst 0 15f
+Cwire_holdb holdb 0 22.5f
 Xbuffer_p8 p8_source p8_in vdd 0 ctrl_buffer
 Xbuffer_p7 p7_source p7_in vdd 0 ctrl_buffer
 Xbuffer_p6 vdd p6_in vdd 0 ctrl_buffer

@@ -6,44 +6,44 @@ import sys
 from .corners import ROOT
 
 
+FRONT_PORTS = {"inp_source", "inn_source", "vdd", "vrefp", "xp", "xn", "sp", "sn"}
+
+
+def devices(cell):
+    """Name, drain, gate and source of every transistor of a cell, with its port names."""
+    text = (ROOT / "spice" / f"{cell}.spice").read_text()
+    ports = re.search(rf"^\.subckt {cell} (.*)$", text, re.M).group(1).split()
+    ports = [p for p in ports if "=" not in p]
+    found = [m.groups() for m in re.finditer(r"^XM(\S+) (\S+) (\S+) (\S+) (\S+) ", text, re.M)]
+    return ports, [f[:4] for f in found]
+
+
+def instances(front, cell):
+    """Instance name and connections of each copy of a cell in the front end."""
+    return [(m.group(1), m.group(2).split()) for m in re.finditer(rf"^X(\S+) (.*?) {cell}\b", front, re.M)]
+
+
 def build():
     track=(ROOT / 'benches/track.sp').read_text()
     front=track[track.index('* PHASE BUFFERS'):track.index('* FRAME TIMING')]
-    boot=[]
-    for line in open(ROOT / 'spice/bootstrap.spice'):
-        m=re.match(r"XM(\S+) (\S+) (\S+) (\S+) (\S+) ",line)
-        if m: boot.append(m.groups()[:4])
-    def node(side,n):
-        if n=="vss": return "0"
-        ext={"in":f"v(xmain.in{side})","out":f"v(s{side})","on":"v(xmain.on)","vdd":"v(vdd)"}
-        return ext.get(n, f"v(xmain.xb{side}.{n})")
     L=[]
     def trio(name,d,g,s,group):
         L.append(f"let {name} = max(vecmax(abs({g}-{s})), max(vecmax(abs({g}-{d})), vecmax(abs({d}-{s}))))")
         L.append(f"let {group} = max({group}, {name})")
-    L.append("* BOOTSTRAP, every device on both sides")
-    L.append("let bootstrap_vmax = 0")
-    for side in "pn":
-        for nm,d,g,s in boot:
-            trio(f"boot_{side}_{nm}",node(side,d),node(side,g),node(side,s),"bootstrap_vmax")
-    for nm,*_ in boot:
-        L.append(f"let boot_{nm} = max(boot_p_{nm}, boot_n_{nm})")
-        L.append(f'echo "boot_{nm} = $&boot_{nm}"')
-    L.append("\n* TOP RESET")
-    L.append("let top_reset_vmax = 0")
-    trio("reset_p","v(xp)","v(xmain.rst)","0","top_reset_vmax")
-    trio("reset_n","v(xn)","v(xmain.rst)","0","top_reset_vmax")
-    L.append("\n* HOLD SWITCH")
-    L.append("let hold_vmax = 0")
-    trio("hold_p","v(sp)","v(xmain.holdb)","v(vrefp)","hold_vmax")
-    trio("hold_n","v(sn)","v(xmain.holdb)","v(vrefp)","hold_vmax")
-    L.append("\n* DRIVERS")
-    L.append("let driver_vmax = 0")
-    for side in "pn":
-        for b in range(8,-1,-1):
-            i=f"v(xmain.{side}{b}_in)"; o=f"v(xmain.{side}{b})"
-            trio(f"driver_{side}{b}_n",o,i,"0","driver_vmax")
-            trio(f"driver_{side}{b}_p",o,i,"v(vrefp)","driver_vmax")
+    for cell, group, label in (("bootstrap", "bootstrap_vmax", "BOOTSTRAP"), ("top_reset", "top_reset_vmax", "TOP RESET"),
+                               ("hold_sw", "hold_vmax", "HOLD SWITCH"), ("driver", "driver_vmax", "DRIVERS")):
+        ports, devs = devices(cell)
+        L.append(f"\n* {label}, every device of every copy")
+        L.append(f"let {group} = 0")
+        for inst, nets in instances(front, cell):
+            portmap = dict(zip(ports, nets))
+            def node(n):
+                if n in portmap:
+                    n = portmap[n]
+                    return "0" if n == "0" else (f"v({n})" if n in FRONT_PORTS else f"v(xmain.{n})")
+                return f"v(xmain.x{inst.lower()}.{n})"
+            for nm,d,g,s in devs:
+                trio(f"{cell}_{inst.lower()}_{nm.lower()}",node(d),node(g),node(s),group)
     ctrl="\n".join(L)
     saves=set(m.group(1) for m in re.finditer(r"v\(([^)]+)\)",ctrl))|{"xp","xn"}
     save_lines=[]; cur="save"

@@ -16,8 +16,8 @@
 .param w_limit=0.42
 * gate current limit: length sets the ramp
 .param l_limit=12
-* bottom plate anchor: 8 x 8 um MIM, about 0.13 pF, limits the dip of the floating plate pair at turn-on
-.param w_anchor=8
+* bottom plate anchor: 12 x 12 um MIM, about 0.29 pF, holds the floating plate pair's dip at turn-on to about 20 mV under the input (stress bench, ff_hot)
+.param w_anchor=12
 * logic and small switches: minimum width
 .param w_small=0.42
 * logic and small switches: minimum length

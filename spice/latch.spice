@@ -72,4 +72,21 @@ XMnornp1 norn_mid outp vdd vdd sky130_fd_pr__pfet_01v8 w={hold_p_w} l={logic_l} 
 XMnornp2 outn set_s norn_mid vdd sky130_fd_pr__pfet_01v8 w={hold_p_w} l={logic_l} nf=1 ad={hold_p_w*0.29} as={hold_p_w*0.29} pd={2*(hold_p_w+0.29)} ps={2*(hold_p_w+0.29)}
 XMnornn1 outn outp vss vss sky130_fd_pr__nfet_01v8 w={hold_n_w} l={logic_l} nf=1 ad={hold_n_w*0.29} as={hold_n_w*0.29} pd={2*(hold_n_w+0.29)} ps={2*(hold_n_w+0.29)}
 XMnornn2 outn set_s vss vss sky130_fd_pr__nfet_01v8 w={hold_n_w} l={logic_l} nf=1 ad={hold_n_w*0.29} as={hold_n_w*0.29} pd={2*(hold_n_w+0.29)} ps={2*(hold_n_w+0.29)}
+
+* ESTIMATED ROUTES
+* 0.15 fF/um of metal1 inside the cell, about 15 x 10 um
+Cwire_integrate_r integrate_r vss 1.5f
+Cwire_integrate_s integrate_s vss 1.5f
+* decision nodes: cross-coupled gates, sense inverter and reset, 15 um
+Cwire_decide_r decide_r vss 2.25f
+Cwire_decide_s decide_s vss 2.25f
+Cwire_tail tail vss 1.2f
+Cwire_clock_nand clock_nand vss 0.75f
+Cwire_clock clock vss 0.75f
+* resetb: tail gate and four reset switches, 15 um
+Cwire_resetb resetb vss 2.25f
+Cwire_sense_rb sense_rb vss 0.75f
+Cwire_sense_sb sense_sb vss 0.75f
+Cwire_set_r set_r vss 0.75f
+Cwire_set_s set_s vss 0.75f
 .ends latch
