@@ -5,7 +5,7 @@ CORNER ?= tt
 VDD ?=
 TEMP ?=
 
-.PHONY: all cosim tables size cdac stress-deck sim test unit review clean
+.PHONY: all cosim tables size cdac stress-deck sim test unit review crossings clean
 
 all: cosim
 
@@ -47,3 +47,7 @@ review: cosim
 
 clean:
 	rm -rf build spec
+
+# CROSSINGS OF THE SPECIFICATION'S RANGES (outside CI; results in doc/design-notes.md)
+crossings:
+	$(PYTHON) -m camber.crossings

@@ -30,8 +30,8 @@ class CornerError(ValueError):
     pass
 
 
-def resolve(corner="tt", vdd=None, temp=None):
-    """A corner name or a bare process, with optional supply and temperature, checked against the specification's range."""
+def resolve(corner="tt", vdd=None, temp=None, rescap=None):
+    """A corner name or a bare process, with optional supply, temperature and passives, checked against the specification's range."""
     if corner in CORNERS:
         c = dict(CORNERS[corner])
     elif corner in PROCESSES:
@@ -45,6 +45,10 @@ def resolve(corner="tt", vdd=None, temp=None):
             c[key] = float(value)
         except (TypeError, ValueError):
             raise CornerError(f"{key.upper()}={value!r} is not a number in {unit}") from None
+    if rescap is not None:
+        if rescap not in ("typical", "high", "low"):
+            raise CornerError(f"passives '{rescap}' are not one of typical, high, low")
+        c["rescap"] = rescap
     if not VDD_RANGE[0] - 1e-9 <= c["vdd"] <= VDD_RANGE[1] + 1e-9:
         raise CornerError(f"VDD={c['vdd']} V is outside the specification's {VDD_RANGE[0]} to {VDD_RANGE[1]} V")
     if not TEMP_RANGE[0] <= c["temp"] <= TEMP_RANGE[1]:
@@ -54,10 +58,10 @@ def resolve(corner="tt", vdd=None, temp=None):
     return c
 
 
-def resolve_or_report(corner="tt", vdd=None, temp=None, note=""):
+def resolve_or_report(corner="tt", vdd=None, temp=None, note="", rescap=None):
     """resolve(), or None after printing why, for a command's exit code 2."""
     try:
-        return resolve(corner, vdd, temp)
+        return resolve(corner, vdd, temp, rescap)
     except CornerError as e:
         print(f"error: {e}{note}", file=sys.stderr)
         return None

@@ -1,4 +1,6 @@
-"""make review: the design review's guard benches, each at the corners its finding names, by signoff sim."""
+"""make review: the design review's guard benches, each at the corners its finding names, by signoff sim.
+
+CI runs the same benches as rows of the sign-off configuration; this prints every figure while designing."""
 
 import os
 import subprocess
@@ -11,9 +13,9 @@ CONFIG = "signoff/camber-sar.toml"
 
 # finding, bench, corners
 GUARDS = [
-    ("R1", "headroom", ("tt", "ss_hot", "ss_cold", "ff_hot")),
+    ("R1", "headroom", ("tt", "ss_hot", "ss_cold", "ff_hot", "fs_hot")),
     ("R3", "track", ("ss_hot", "ss_cold")),
-    ("R4", "offset", ("tt",)),
+    ("R4", "offset", ("tt", "ss_hot", "ss_cold", "ff_hot", "fs_hot")),
     ("R5", "abort", ("tt",)),
     ("R7", "stress", ("ff_hot",)),
 ]

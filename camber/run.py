@@ -30,10 +30,11 @@ def main(argv=None):
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--vdd")
     ap.add_argument("--temp")
+    ap.add_argument("--rescap", choices=("typical", "high", "low"), help="resistors and capacitors, against the process's own")
     ap.add_argument("--seed", type=int, default=0, help="mismatch sample; 0 runs without mismatch")
     ap.add_argument("--dir", help="run folder (default build/run/DECK-CORNER)")
     a = ap.parse_args(argv)
-    c = resolve_or_report(a.corner, a.vdd, a.temp)
+    c = resolve_or_report(a.corner, a.vdd, a.temp, rescap=a.rescap)
     if c is None:
         return 2
     deck = Path(a.deck)
