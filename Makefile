@@ -30,15 +30,17 @@ stress-deck:
 	$(PYTHON) -m camber.stress_deck
 
 # WHOLE CONVERTER
-sim: cosim
+sim: cosim core
 	$(PYTHON) -m camber.sim --corner $(CORNER) --vdd "$(VDD)" --temp "$(TEMP)"
 
 # CHECKS
 unit:
 	$(PYTHON) -m unittest discover -s tests -t . -p 'test_*.py'
 
-test: cosim unit ctrl-test
-	@status=0; signoff run signoff/camber-sar.toml || status=$$?; \
+# the drawn core's GDS is built here; signoff extracts it for every bench
+test: cosim unit ctrl-test $(CORE_GDS)
+	@status=0; signoff run signoff/cdac.toml || status=$$?; \
+	signoff run signoff/camber-sar.toml || status=$$?; \
 	echo; echo "== signoff/pending =="; cat signoff/pending; exit $$status
 
 # DESIGN-REVIEW GUARDS, figures in docs/review.md

@@ -11,10 +11,6 @@ CS_UNITS = 496
 BIT_UNITS = [256, 128, 64, 32, 16, 8, 4, 2, 1]  # bits 8..0
 DUMMY_UNITS = 1
 
-# Estimated wire loads until the array is drawn
-TOP_WIRE_FF = 240.0  # metal4 top-plate grid over the array, about 2.5 % of a side
-BOTTOM_WIRE_FF_PER_UNIT = 0.6  # metal3 plate and its channel route to substrate
-
 
 def side(top, sample, bits, tag):
     lines = [f"* {tag.upper()} SIDE: SAMPLING CAPACITOR"]
@@ -27,11 +23,6 @@ def side(top, sample, bits, tag):
     lines.append(f"* {tag.upper()} SIDE: DUMMY")
     for i in range(DUMMY_UNITS):
         lines.append(f"XC{tag}D{i} {top} vss sky130_fd_pr__cap_mim_m3_1 w={UNIT_W} l={UNIT_L}")
-    lines.append(f"* {tag.upper()} SIDE: ESTIMATED WIRE LOADS")
-    lines.append(f"CW{tag}X {top} vss {TOP_WIRE_FF}f")
-    lines.append(f"CW{tag}S {sample} vss {BOTTOM_WIRE_FF_PER_UNIT * CS_UNITS:g}f")
-    for net, units in zip(bits, BIT_UNITS):
-        lines.append(f"CW{tag}{net} {net} vss {BOTTOM_WIRE_FF_PER_UNIT * units:g}f")
     return lines
 
 

@@ -11,9 +11,14 @@ from .corners import ROOT, header, resolve_or_report, run_ngspice
 TOP_FILES = {"sar_adc.spice", "sar_ctrl_cosim.spice", "ctrl_io.spice"}
 
 
+# The drawn core's netlist, once make core has extracted it
+EXTRACTED = {"cdac.spice": ROOT / "build" / "extracted" / "cdac.spice"}
+
+
 def cells_text():
-    """Every leaf cell of spice/, as sign-off puts them in front of a deck."""
+    """Every leaf cell of spice/, as sign-off puts them in front of a deck, with the extracted core where it is built."""
     paths = [p for p in sorted((ROOT / "spice").glob("*.spice")) if p.name not in TOP_FILES]
+    paths = [EXTRACTED[p.name] if p.name in EXTRACTED and EXTRACTED[p.name].exists() else p for p in paths]
     return "".join(f".include {p}\n" for p in paths)
 
 

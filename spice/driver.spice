@@ -1,9 +1,9 @@
 .subckt driver in out vrefp vss weight=1
 * BEGIN SIZES
 * MSB pull-down: 840 ohm into the 256-unit bit (2.15 pF) at ss_cold with its gate at vrefp: 1/4 LSB in 25 ns with half the time spare
-.param wn_msb=2
+.param wn_msb=3
 * MSB pull-up from vrefp: 840 ohm into the 256-unit bit (2.15 pF) at ss_cold: 1/4 LSB in 25 ns with half the time spare
-.param wp_msb=13.5
+.param wp_msb=20.5
 * pull-down length: minimum
 .param ln_driver=0.15
 * pull-up length: minimum
