@@ -14,9 +14,14 @@ Rinp vinp_source vinp 50
 Rinn vinn_source vinn 50
 
 * CLOCK, RESET, ENABLE
-Vclk clk 0 PULSE(0 {vdd} 10n 1n 1n 30.25n 62.5n)
-Vrstn rst_n 0 PWL(0 0 40n 0 41n {vdd})
-Ven en 0 PWL(0 0 {t_en} 0 {t_en + 1n} {vdd} {t_cut} {vdd} {t_cut + 1n} 0 {t_back} 0 {t_back + 1n} {vdd} {t_last} {vdd} {t_last + 1n} 0)
+* each through 50 ohm with 1 ns edges, as the comparator benches drive their clock
+* clk falls, and the controller samples en, at 41.75 ns + k 62.5 ns
+Vclk clk_source 0 PULSE(0 {vdd} 10n 1n 1n 30.25n 62.5n)
+Rclk clk_source clk 50
+Vrstn rst_n_source 0 PWL(0 0 40n 0 41n {vdd})
+Rrstn rst_n_source rst_n 50
+Ven en_source 0 PWL(0 0 {t_en} 0 {t_en + 1n} {vdd} {t_cut} {vdd} {t_cut + 1n} 0 {t_back} 0 {t_back + 1n} {vdd} {t_last} {vdd} {t_last + 1n} 0)
+Ren en_source en 50
 
 * BIAS
 * The host keeps its 10 uA on while en or busy is high, and off otherwise.

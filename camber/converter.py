@@ -10,31 +10,35 @@ from .corners import ROOT, header, run_ngspice
 from .run import cells_text
 
 CLOCK_NS = 62.5
+CLOCK_FALL_NS = 41.75  # the bench clock's first fall through mid-supply, where the controller samples en
 EN_RISE_NS = 200.0
 CODE_BITS = [f"code{i}" for i in range(9, -1, -1)]
 
 
-def bench_body(vd, t_stop_ns, rref=10.0):
-    """The shared converter bench with one DC input, en at 0.2 us; saves done and the code bits."""
+def bench_body(vd, t_stop_ns, rref=10.0, en_rise_ns=EN_RISE_NS, probes=()):
+    """The shared converter bench with one DC input; saves done, the code bits and any probed nets."""
+    bits = " ".join(f"v({b})" for b in CODE_BITS)
+    probed = " ".join(f"v({p})" for p in probes)
+    probe_line = f"wrdata probes.txt {probed}\n" if probes else ""
     return f"""
 .include {ROOT}/spice/sar_adc.spice
 .include {ROOT}/spice/ctrl_io.spice
 .include {ROOT}/spice/sar_ctrl_cosim.spice
 .model sar_ctrl_vvp d_cosim(simulation="ivlng" sim_args=["{ROOT}/build/cosim/sar_ctrl.vvp"] delay=0.3n)
-.param vd={vd} rref={rref} t_en={EN_RISE_NS}n t_cut=1 t_back=2 t_last=3
+.param vd={vd} rref={rref} t_en={en_rise_ns}n t_cut=1 t_back=2 t_last=3
 .include {ROOT}/benches/converter_bench.inc
 
-.save v(done) {' '.join(f'v({b})' for b in CODE_BITS)}
+.save v(done) {bits} {probed}
 .control
 tran 0.2n {t_stop_ns}n 0 0.5n
 linearize
-wrdata codes.txt v(done) {' '.join(f'v({b})' for b in CODE_BITS)}
-.endc
+wrdata codes.txt v(done) {bits}
+{probe_line}.endc
 .end
 """
 
 
-def deck(vd, t_stop_ns, corner, rref=10.0):
+def deck(vd, t_stop_ns, corner, rref=10.0, en_rise_ns=EN_RISE_NS, probes=()):
     """A run's deck: under sign-off its header and netlist files, else the corner's models and every cell."""
     head = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -42,7 +46,7 @@ def deck(vd, t_stop_ns, corner, rref=10.0):
         front = f".include {head}\n.include {netlist}\n"
     else:
         front = header(corner) + cells_text()
-    return f"sar_adc, {vd:+.4f} V differential\n{front}{bench_body(vd, t_stop_ns, rref)}"
+    return f"sar_adc, {vd:+.5f} V differential\n{front}{bench_body(vd, t_stop_ns, rref, en_rise_ns, probes)}"
 
 
 def read_codes(path, vdd):
@@ -67,19 +71,39 @@ def read_codes(path, vdd):
     return codes, times
 
 
-def convert(vd, corner, workdir, frames=3, rref=10.0):
-    """Codes of the first frames after enable for one DC input."""
-    t_stop = EN_RISE_NS + 3 * CLOCK_NS + (8 + 16 * frames) * CLOCK_NS + 120
-    run_ngspice(deck(vd, t_stop, corner, rref=rref), workdir)
+def read_probes(path, names):
+    """Time in ns and the waveform of each probed net, from a run's probes.txt."""
+    path = Path(path)
+    if not path.exists():
+        raise RuntimeError(f"{path} is missing: the run wrote no probed nets")
+    raw = np.loadtxt(path)
+    if raw.ndim != 2 or raw.shape[1] != 2 * len(names) or len(raw) < 2:
+        raise RuntimeError(f"{path} has {raw.shape} columns, not time and value of {', '.join(names)}")
+    return raw[:, 0] * 1e9, {name: raw[:, 2 * k + 1] for k, name in enumerate(names)}
+
+
+def stop_time(frames, en_rise_ns=EN_RISE_NS):
+    """End of a run that holds the given number of frames after en, with the code read 20 ns after done."""
+    # up to a cycle to the first edge that samples en, two of synchroniser, the first frame's 8 wake cycles, then 16 a frame
+    return en_rise_ns + 3 * CLOCK_NS + (8 + 16 * frames) * CLOCK_NS + 120
+
+
+def convert(vd, corner, workdir, frames=3, rref=10.0, en_rise_ns=EN_RISE_NS, probes=()):
+    """Codes of the first frames after enable for one DC input, with their done times in ns."""
+    t_stop = stop_time(frames, en_rise_ns)
+    run_ngspice(deck(vd, t_stop, corner, rref, en_rise_ns, probes), workdir)
     return read_codes(Path(workdir) / "codes.txt", corner["vdd"])
 
 
-def convert_many(inputs, corner, folder, frames=3, rref=10.0, workers=None):
+def run_folder(folder, vd):
+    return Path(folder) / f"vd{vd:+.5f}"
+
+
+def convert_many(inputs, corner, folder, frames=3, rref=10.0, workers=None, en_rise_ns=EN_RISE_NS, probes=()):
     """One run a DC input, each in its own folder, run side by side."""
     workers = workers or min(len(inputs), int(os.environ.get("CAMBER_JOBS", "6")))
-    folder = Path(folder)
     with ThreadPoolExecutor(workers) as pool:
-        jobs = [pool.submit(convert, vd, corner, folder / f"vd{vd:+.4f}", frames, rref) for vd in inputs]
+        jobs = [pool.submit(convert, vd, corner, run_folder(folder, vd), frames, rref, en_rise_ns, probes) for vd in inputs]
         return [j.result() for j in jobs]
 
 

@@ -24,7 +24,7 @@ def main():
     folder = bench_folder(corner, "reference")
     codes = {}
     for rref in RESISTANCES:
-        results = convert_many(INPUTS, corner, folder / f"rref{rref:g}", rref=rref)
+        results = convert_many(INPUTS, corner, folder / f"rref{rref:g}", frames=FRAME, rref=rref)
         codes[rref] = []
         for vd, (frame_codes, _) in zip(INPUTS, results):
             if len(frame_codes) < FRAME:

@@ -2,17 +2,12 @@
 
 import argparse
 import sys
-from pathlib import Path
 
 from .converter import convert_many
 from .corners import ROOT, resolve_or_report
+from .static import ideal_code
 
 INPUTS = (-1.3, -0.6, -0.05, 0.3, 0.9, 1.3)  # V differential; the ends lie past full scale
-FULL_SCALE = 1.2 * 512 / 496  # V, set by the capacitor ratio
-
-
-def ideal_code(vd):
-    return min(1023, max(0, int(512 + vd / (2 * FULL_SCALE / 1024) // 1)))
 
 
 def main(argv=None):

@@ -9,7 +9,28 @@ from .corners import from_environment
 
 INPUTS = (-1.1, -0.66, -0.22, 0.22, 0.66, 1.1)  # V differential
 LSB = 2.4 / 1024  # the row's unit, 2.34 mV
-FRAME = 3  # the third frame's code is taken, after wake
+FULL_SCALE = 1.2 * 512 / 496  # V, set by the capacitor ratio
+STEP = 2 * FULL_SCALE / 1024  # V a code of the ideal transfer, 2.42 mV
+FRAME = 2  # the second frame's code is taken, the first after wake
+
+# Full scale is Vrefp times 512 units over Cs's 496, so parasitics on x do not move it. Only tracking,
+# charge injection and the reference's drop can, by a few percent at most: a fitted step outside
+# 0.9 to 1.1 of STEP, or falling codes, is a broken converter, never a gain for the fit to remove.
+SLOPE_BAND = (0.9, 1.1)
+
+
+class TransferError(ValueError):
+    pass
+
+
+def ideal_code(vd):
+    """Code of the ideal transfer for a differential input in V."""
+    return min(1023, max(0, int(512 + vd / STEP // 1)))
+
+
+def mid_code(code):
+    """Differential input at the centre of a code of the ideal transfer."""
+    return (code - 512 + 0.5) * STEP
 
 
 def line_error(inputs, codes):
@@ -21,26 +42,47 @@ def line_error(inputs, codes):
     if np.ptp(x) == 0:
         raise ValueError("every input gave the same code")
     slope, offset = np.polyfit(x, y, 1)
+    if not SLOPE_BAND[0] <= slope / STEP <= SLOPE_BAND[1]:
+        raise TransferError(
+            f"fitted step {slope * 1e3:+.4f} mV a code is {slope / STEP:+.3f} of the ideal {STEP * 1e3:.4f} mV,"
+            f" outside {SLOPE_BAND[0]:g} to {SLOPE_BAND[1]:g}"
+        )
     return float(np.max(np.abs(y - (offset + slope * x))) / LSB), slope, offset
 
 
-def main():
+def input_name(vd):
+    """Figure name of an input: whole millivolts as 1100mv, others as 0001p21mv."""
+    mv = abs(vd) * 1e3
+    text = f"{mv:04.0f}" if abs(mv - round(mv)) < 1e-6 else f"{mv:07.2f}".replace(".", "p")
+    return f"{'m' if vd < 0 else 'p'}{text}mv"
+
+
+def measure(bench, inputs, frame=FRAME):
+    """Run the inputs at the sign-off corner, print each code and the fit; the exit code of the bench."""
     corner = from_environment()
     if corner is None:
         return 2
-    results = convert_many(INPUTS, corner, bench_folder(corner, "static") / "static")
+    results = convert_many(inputs, corner, bench_folder(corner, bench) / bench, frames=frame)
     codes = []
-    for vd, (frame_codes, times) in zip(INPUTS, results):
-        if len(frame_codes) < FRAME:
-            print(f"error: {vd:+.2f} V gave {len(frame_codes)} conversions, not {FRAME}", file=sys.stderr)
+    for vd, (frame_codes, _) in zip(inputs, results):
+        if len(frame_codes) < frame:
+            print(f"error: {vd:+.5f} V gave {len(frame_codes)} conversions, not {frame}", file=sys.stderr)
             return 1
-        codes.append(frame_codes[FRAME - 1])
-        print(f"code_{'m' if vd < 0 else 'p'}{abs(vd) * 1000:04.0f}mv = {frame_codes[FRAME - 1]}")
-    err, slope, offset = line_error(INPUTS, codes)
+        codes.append(frame_codes[frame - 1])
+        print(f"code_{input_name(vd)} = {frame_codes[frame - 1]}")
+    try:
+        err, slope, offset = line_error(inputs, codes)
+    except ValueError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 1
     print(f"gain_lsb_per_code = {slope / LSB:.5f}")
-    print(f"offset_mv = {(offset + slope * 511.5) * 1e3:.3f}")
+    print(f"offset_mv = {round((offset + slope * 511.5) * 1e3, 3) + 0.0:.3f}")
     print(f"err_lsb = {err:.4f}")
     return 0
+
+
+def main():
+    return measure("static", INPUTS)
 
 
 if __name__ == "__main__":

@@ -4,9 +4,10 @@ from pathlib import Path
 
 import numpy as np
 
-from camber.converter import CODE_BITS, read_codes
+from camber import convert, wake
+from camber.converter import CODE_BITS, read_codes, read_probes
 from camber.reference import code_difference
-from camber.static import INPUTS, LSB, line_error
+from camber.static import INPUTS, LSB, STEP, TransferError, input_name, line_error, mid_code
 from camber.sim import ideal_code
 
 
@@ -37,10 +38,33 @@ class LineError(unittest.TestCase):
         self.assertLess(err, 6.0)
 
     def test_swapped_codes_fail_the_line(self):
+        # the two end codes swapped leave a falling line, which the fit refuses
         codes = ideal(INPUTS)
         codes[0], codes[5] = codes[5], codes[0]
+        with self.assertRaises(TransferError):
+            line_error(INPUTS, codes)
+
+    def test_swapped_middle_codes_fail_the_line(self):
+        codes = ideal(INPUTS)
+        codes[2], codes[3] = codes[3], codes[2]
         err, _, _ = line_error(INPUTS, codes)
-        self.assertGreater(err, 100)
+        self.assertGreater(err, 30)
+
+    def test_inverted_transfer_is_refused(self):
+        with self.assertRaises(TransferError):
+            line_error(INPUTS, ideal(INPUTS, gain=-1.0))
+
+    def test_halved_or_doubled_transfer_is_refused(self):
+        with self.assertRaises(TransferError):
+            line_error(INPUTS, ideal(INPUTS, gain=0.5))
+        with self.assertRaises(TransferError):
+            line_error(INPUTS, ideal(INPUTS, gain=2.0))
+
+    def test_gain_of_a_few_percent_is_kept(self):
+        for gain in (0.95, 1.05):
+            err, slope, _ = line_error(INPUTS, ideal(INPUTS, gain=gain))
+            self.assertLess(err, 0.6)
+            self.assertAlmostEqual(slope / STEP, 1 / gain, delta=0.01)
 
     def test_flat_or_short_input_is_refused(self):
         with self.assertRaises(ValueError):
@@ -107,6 +131,79 @@ class IdealCode(unittest.TestCase):
         self.assertEqual(ideal_code(5.0), 1023)
         self.assertEqual(ideal_code(0.62), 768)
         self.assertEqual(ideal_code(-0.62), 255)
+
+    def test_mid_code_inputs(self):
+        # full scale 1.2 V x 512/496 over 1024 codes: 2.4194 mV a code
+        self.assertAlmostEqual(STEP * 1e3, 2.4194, places=4)
+        self.assertAlmostEqual(mid_code(512) * 1e3, 1.2097, places=4)
+        for code in (0, 57, 511, 512, 966, 1023):
+            self.assertEqual(ideal_code(mid_code(code)), code)
+
+    def test_input_names(self):
+        self.assertEqual(input_name(-1.1), "m1100mv")
+        self.assertEqual(input_name(0.22), "p0220mv")
+        self.assertEqual(input_name(mid_code(512)), "p0001p21mv")
+
+
+class ConvertInputs(unittest.TestCase):
+    def test_sixteen_with_the_static_six(self):
+        self.assertEqual(len(convert.INPUTS), 16)
+        self.assertEqual(len(set(input_name(v) for v in convert.INPUTS)), 16)
+        for vd in INPUTS:
+            self.assertIn(vd, convert.INPUTS)
+
+    def test_each_side_of_every_carry(self):
+        codes = [ideal_code(v) for v in convert.INPUTS]
+        for carry in (512, 256, 768):
+            self.assertIn(carry - 1, codes)
+            self.assertIn(carry, codes)
+
+
+class FirstCorrect(unittest.TestCase):
+    def test_tolerance_is_offset_budget_and_one_step(self):
+        # 12 mV x 2.1 + 2.42 mV = 27.6 mV, 11.4 steps
+        self.assertEqual(wake.TOLERANCE_CODES, 11)
+
+    def test_first_code_within_tolerance(self):
+        self.assertEqual(wake.first_correct([523, 512], [1688.0, 2688.0], 512), 1688.0)
+        self.assertEqual(wake.first_correct([501, 512], [1688.0, 2688.0], 512), 1688.0)
+
+    def test_wrong_first_code_moves_to_the_next_frame(self):
+        self.assertEqual(wake.first_correct([524, 512], [1688.0, 2688.0], 512), 2688.0)
+        self.assertEqual(wake.first_correct([500, 513], [1688.0, 2688.0], 512), 2688.0)
+
+    def test_stuck_converter_has_no_correct_conversion(self):
+        self.assertIsNone(wake.first_correct([512, 512], [1688.0, 2688.0], 57))
+        self.assertIsNone(wake.first_correct([], [], 57))
+
+    def test_unequal_record_is_refused(self):
+        with self.assertRaises(ValueError):
+            wake.first_correct([512, 512], [1688.0], 512)
+
+    def test_worst_phase_of_en(self):
+        # en rises 1 ns after the clock's falling edge
+        self.assertAlmostEqual((wake.EN_RISE_NS + 0.5 - 41.75) % 62.5, 1.0)
+
+
+class EnToBusy(unittest.TestCase):
+    def test_delay_between_rises(self):
+        t = np.arange(0, 600, 0.5)
+        en = np.where(t >= 230.0, 1.8, 0.0)
+        busy = np.where(t >= 417.0, 1.8, 0.0)
+        self.assertAlmostEqual(wake.en_to_busy(t, en, busy, 1.8), 187.0)
+
+    def test_missing_rise_fails(self):
+        t = np.arange(0, 600, 0.5)
+        with self.assertRaises(RuntimeError):
+            wake.en_to_busy(t, np.where(t >= 230.0, 1.8, 0.0), np.zeros_like(t), 1.8)
+
+    def test_missing_or_garbled_probes_fail(self):
+        with tempfile.TemporaryDirectory() as d:
+            with self.assertRaises(RuntimeError):
+                read_probes(Path(d) / "probes.txt", ("en", "busy"))
+            np.savetxt(Path(d) / "probes.txt", np.zeros((10, 3)))
+            with self.assertRaises(RuntimeError):
+                read_probes(Path(d) / "probes.txt", ("en", "busy"))
 
 
 if __name__ == "__main__":
