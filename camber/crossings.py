@@ -50,8 +50,13 @@ def run_one(crossing, bench):
     return rows
 
 
-def main():
-    jobs = [(c, b) for c in CROSSINGS for b in BUDGETS]
+def main(argv=None):
+    benches = (argv if argv is not None else sys.argv[1:]) or list(BUDGETS)
+    unknown = [b for b in benches if b not in BUDGETS]
+    if unknown:
+        print(f"error: no budgets for {', '.join(unknown)}; benches are {', '.join(BUDGETS)}", file=sys.stderr)
+        return 2
+    jobs = [(c, b) for c in CROSSINGS for b in benches]
     with ThreadPoolExecutor(int(os.environ.get("CAMBER_JOBS", "4"))) as pool:
         results = [(c, b, pool.submit(run_one, c, b)) for c, b in jobs]
     print("| crossing | process, supply, temperature, passives | bench | figure | value | budget | status |")
