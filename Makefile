@@ -15,10 +15,11 @@ include layout/Makefile.inc
 cosim: ctrl-cosim
 
 # DEVICE TABLES AND SIZES
-# tables at tt, and at ss_cold where the switches' and the comparator's budgets bind
+# tables at tt, at ss_cold where the switches' and the comparator's budgets bind, and at fs_hot where the preamplifier's headroom binds
 tables:
 	$(PYTHON) -m camber.tables --corner tt
 	$(PYTHON) -m camber.tables --corner ss_cold
+	$(PYTHON) -m camber.tables --corner fs_hot
 
 size:
 	$(PYTHON) -m camber.size

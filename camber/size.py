@@ -38,8 +38,8 @@ def narrowest_under(table, sigma_max):
 
 def top_reset():
     r = 400 / 2  # half the 400 ohm budget, for x rising while tracking
-    w = ceil_to(ron_w("nfet_01v8", 0.15, VDD_MIN, "ss_cold") / r, 0.5)
-    return {"w_reset": (w, f"reset: {r:.0f} ohm at ss_cold from the on-resistance table, half the 400 ohm budget")}
+    w = ceil_to(ron_w("nfet_01v8", 0.15, VREFP, "ss_cold") / r, 0.5)
+    return {"w_reset": (w, f"reset: {r:.0f} ohm at ss_cold with its gate at vrefp, from the on-resistance table, half the 400 ohm budget")}
 
 
 def hold_sw():
@@ -56,14 +56,47 @@ def bootstrap():
     return {"w_switch": (w, f"switch: lvt, {r:.0f} ohm at ss_cold with 1.5x for body effect at 1.2 V in, half the 500 ohm budget")}
 
 
+def wiring_ff(net):
+    """Capacitance of a net's drawn wiring, from the extracted core's netlist."""
+    path = ROOT / "build" / "extracted" / "cdac.spice"
+    if not path.exists():
+        raise FileNotFoundError(f"{path} is missing: run make core")
+    total = 0.0
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if len(fields) >= 4 and fields[0].upper().startswith("C") and net in fields[1:3]:
+            total += float(fields[3].rstrip("Ff"))
+    return total * 1e15
+
+
 def driver():
-    bit = 256 * UNIT_FF_HIGH * 1e-15 * (1 - 256 / SIDE_UNITS)  # MSB in series with the rest of its side
+    # the MSB in series with the rest of its side, plus its drawn bottom-plate wiring
+    wiring = wiring_ff("p8") * 1e-15
+    bit = 256 * UNIT_FF_HIGH * 1e-15 * (1 - 256 / SIDE_UNITS) + wiring
     tau = 25e-9 / math.log(1024) / 2  # 1/4 LSB in 25 ns, half of it for the input edge and the wire
     r = tau / bit
-    wn = ceil_to(ron_w("nfet_01v8", 0.15, VDD_MIN, "ss_cold") / r, 0.5)
+    # both gates swing between vss and vrefp
+    wn = ceil_to(ron_w("nfet_01v8", 0.15, VREFP, "ss_cold") / r, 0.5)
     wp = ceil_to(ron_w("pfet_01v8", 0.15, VREFP, "ss_cold") / r, 0.5)
-    reason = f"{r:.0f} ohm into the 256-unit bit ({bit * 1e12:.2f} pF) at ss_cold: 1/4 LSB in 25 ns with half the time spare"
+    reason = (f"{r:.0f} ohm into the 256-unit bit ({bit * 1e12:.2f} pF with {wiring * 1e12:.2f} pF of drawn wiring) "
+              f"at ss_cold, gate at vrefp: 1/4 LSB in 25 ns with half the time spare")
     return {"wn_msb": (wn, f"MSB pull-down: {reason}"), "wp_msb": (wp, f"MSB pull-up from vrefp: {reason}")}
+
+
+# PREAMPLIFIER
+# The cell is typed in equal NMOS units: the host's 10 uA into PREAMP_BIAS_UNITS of them sets the unit
+# current, a branch is PREAMP_SPLIT units' worth, its load carries one and PREAMP_SPLIT - 1 sources the rest.
+IBIAS = 10e-6
+PREAMP_BIAS_UNITS = 9
+PREAMP_SPLIT = 16
+PREAMP_BRANCH = IBIAS / PREAMP_BIAS_UNITS * PREAMP_SPLIT
+PREAMP_GAIN = 7.0  # before the output conductances, which take about a sixth at fs_hot (headroom bench)
+LOAD_LENGTH = 1.0
+X_MIN = 0.14  # low end of the conversion common mode
+# The pair at fs_hot and x = 0.14 V, from the headroom bench. The output level binds there; the tables' 4 um,
+# body-at-source pair reads its Vsg 0.2 V low, so the pair's own figures are used.
+PAIR_VSG_FS, PAIR_VDSAT_FS = 0.539, 0.161
+PAIR_MARGIN = 0.1
 
 
 def preamp():
@@ -71,18 +104,27 @@ def preamp():
     sigma_pair = math.sqrt(2.0 ** 2 - 1.0 ** 2)
     length = MISMATCH_LENGTH
     w_pair, sigma_found = narrowest_under(load_mismatch(length, "tt"), sigma_pair)
-    pair = load("pfet_01v8_lvt", length, "tt")
-    gm_id_pair = interp_at(pair, "gm_id", "id_per_w", 20e-6 / w_pair)
-    # A wider load lowers the output level and so keeps the pair out of triode at ff_hot and x = 0.14 V,
-    # but lowers the gain: take the widest load that still gives gain 7 at tt, which leaves 5 at ff_hot.
-    gain, split = 7.0, 8.0  # the diode carries 1/8 of the branch
-    gm_id_load = gm_id_pair * split / gain
-    loads = load("nfet_01v8_lvt", 2.0, "tt")
-    id_per_w = interp_at(loads, "id_per_w", "gm_id", gm_id_load)
-    w_load = ceil_to(2.5e-6 / id_per_w, 0.5)
+
+    # the load's Vgs at fs_hot may reach the pair's drain limit less the margin
+    out_max = X_MIN + PAIR_VSG_FS - PAIR_VDSAT_FS - PAIR_MARGIN
+    diode = load("nfet_01v8_lvt", LOAD_LENGTH, "fs_hot")
+    gm_id_load = interp_at(diode, "gm_id", "vgs", out_max)
+    pair = load("pfet_01v8_lvt", length, "fs_hot")
+    gm_id_pair = interp_at(pair, "gm_id", "id_per_w", PREAMP_BRANCH / w_pair)
+
+    # gain = split x (gm/ID of the pair) / (gm/ID of the load), both near weak inversion
+    split = 2 * math.ceil(PREAMP_GAIN * gm_id_load / gm_id_pair / 2)
+    if split != PREAMP_SPLIT:
+        raise RuntimeError(f"the preamplifier needs a split of {split} for gain {PREAMP_GAIN:g} at fs_hot, "
+                           f"and the cell is typed for {PREAMP_SPLIT}: retype its units and PREAMP_SPLIT")
+    i_load = PREAMP_BRANCH / split
+    w_load = ceil_to(i_load / interp_at(diode, "id_per_w", "vgs", out_max), 2.0)
     return {
         "pair_w": (w_pair, f"pair: lvt at l={length:g}, narrowest in the mismatch table under {sigma_pair:.2f} mV: {sigma_found:.2f} mV threshold sigma"),
-        "load_w": (w_load, f"loads: lvt diodes at 2.5 uA and gm/ID {gm_id_load:.1f}: gain {gain:.0f} over a pair at gm/ID {gm_id_pair:.1f}, widest for the pair's headroom"),
+        "load_w": (w_load, f"loads: lvt diodes at {i_load * 1e6:.2f} uA, 1/{split} of the branch, gm/ID {gm_id_load:.1f} against the pair's "
+                           f"{gm_id_pair:.1f} at fs_hot: gain {split * gm_id_pair / gm_id_load:.1f}; Vgs there under {out_max:.3f} V leaves the pair "
+                           f"{PAIR_MARGIN * 1000:.0f} mV at x = {X_MIN} V"),
+        "load_l": (LOAD_LENGTH, "load length: that of the table the loads are sized from"),
     }
 
 

@@ -1,8 +1,8 @@
 .subckt driver in out vrefp vss weight=1
 * BEGIN SIZES
-* MSB pull-down: 840 ohm into the 256-unit bit (2.15 pF) at ss_cold with its gate at vrefp: 1/4 LSB in 25 ns with half the time spare
-.param wn_msb=3
-* MSB pull-up from vrefp: 840 ohm into the 256-unit bit (2.15 pF) at ss_cold: 1/4 LSB in 25 ns with half the time spare
+* MSB pull-down: 553 ohm into the 256-unit bit (3.26 pF with 1.11 pF of drawn wiring) at ss_cold, gate at vrefp: 1/4 LSB in 25 ns with half the time spare
+.param wn_msb=2.5
+* MSB pull-up from vrefp: 553 ohm into the 256-unit bit (3.26 pF with 1.11 pF of drawn wiring) at ss_cold, gate at vrefp: 1/4 LSB in 25 ns with half the time spare
 .param wp_msb=20.5
 * pull-down length: minimum
 .param ln_driver=0.15

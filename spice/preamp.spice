@@ -3,15 +3,16 @@
 * pair: lvt at l=1.5, narrowest in the mismatch table under 1.73 mV: 1.65 mV threshold sigma
 .param pair_w=60
 .param pair_l=1.5
-* loads: lvt diodes at 2.5 uA and gm/ID 12.6: gain 7 over a pair at gm/ID 11.0, widest for the pair's headroom
-.param load_w=2
-.param load_l=2
-* NMOS mirror unit at 2.5 uA: long L keeps the sources' noise and mismatch small at the input
-.param unit_w=1
-.param unit_l=6
-* PMOS mirror unit at 2.5 uA: low Vsg leaves the sink 0.12 V margin at ss_cold, tail Vdsat near 0.15 V
-.param tail_w=4
-.param tail_l=1
+* loads: lvt diodes at 1.11 uA, 1/16 of the branch, gm/ID 20.8 against the pair's 9.6 at fs_hot: gain 7.4; Vgs there under 0.418 V leaves the pair 100 mV at x = 0.14 V
+.param load_w=12
+* load length: that of the table the loads are sized from
+.param load_l=1
+* NMOS mirror unit at 1.11 uA: l=8 for matching; Vdsat 0.21 V at ff_hot, under the 0.375 V output level
+.param unit_w=2
+.param unit_l=8
+* PMOS mirror unit at 2.2 uA: half the current mismatch of a 4/1 unit; Vdsat 0.11 V against 0.34 V at ss_cold, x = 0.44 V
+.param tail_w=8
+.param tail_l=2
 * enable switches and inverter
 .param switch_w=0.42
 .param switch_l=0.15
@@ -26,14 +27,33 @@ XMoffp reference en vdd vdd sky130_fd_pr__pfet_01v8 w={switch_w} l={switch_l} nf
 
 * BIAS
 * mirrors are built from repeated equal units, because the kit's threshold depends on each device's width
+* The reference takes 8.9 uA in 4 units, not 2.2 uA in one: the loads carry the tail's half less the
+* sources, 1/16 of either, so a ratio error between the two mirrors reaches them 16-fold. ibias feeds
+* 9 units rather than 8, which would put the tail at its 40 uA budget and over it at ff_hot.
 XMbias1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} nf=1 ad={unit_w*0.29} as={unit_w*0.29} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
 XMbias2 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} nf=1 ad={unit_w*0.29} as={unit_w*0.29} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
 XMbias3 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} nf=1 ad={unit_w*0.29} as={unit_w*0.29} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
 XMbias4 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} nf=1 ad={unit_w*0.29} as={unit_w*0.29} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
+XMbias5 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} nf=1 ad={unit_w*0.29} as={unit_w*0.29} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
+XMbias6 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} nf=1 ad={unit_w*0.29} as={unit_w*0.29} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
+XMbias7 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} nf=1 ad={unit_w*0.29} as={unit_w*0.29} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
+XMbias8 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} nf=1 ad={unit_w*0.29} as={unit_w*0.29} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
+XMbias9 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} nf=1 ad={unit_w*0.29} as={unit_w*0.29} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
 XMsink1 reference ibias vss vss sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} nf=1 ad={unit_w*0.29} as={unit_w*0.29} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
-XMreference reference reference vdd vdd sky130_fd_pr__pfet_01v8 w={tail_w} l={tail_l} nf=1 ad={tail_w*0.29} as={tail_w*0.29} pd={2*(tail_w+0.29)} ps={2*(tail_w+0.29)}
+XMsink2 reference ibias vss vss sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} nf=1 ad={unit_w*0.29} as={unit_w*0.29} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
+XMsink3 reference ibias vss vss sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} nf=1 ad={unit_w*0.29} as={unit_w*0.29} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
+XMsink4 reference ibias vss vss sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} nf=1 ad={unit_w*0.29} as={unit_w*0.29} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
+XMsink5 reference ibias vss vss sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} nf=1 ad={unit_w*0.29} as={unit_w*0.29} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
+XMsink6 reference ibias vss vss sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} nf=1 ad={unit_w*0.29} as={unit_w*0.29} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
+XMsink7 reference ibias vss vss sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} nf=1 ad={unit_w*0.29} as={unit_w*0.29} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
+XMsink8 reference ibias vss vss sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} nf=1 ad={unit_w*0.29} as={unit_w*0.29} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
+XMreference1 reference reference vdd vdd sky130_fd_pr__pfet_01v8 w={tail_w} l={tail_l} nf=1 ad={tail_w*0.29} as={tail_w*0.29} pd={2*(tail_w+0.29)} ps={2*(tail_w+0.29)}
+XMreference2 reference reference vdd vdd sky130_fd_pr__pfet_01v8 w={tail_w} l={tail_l} nf=1 ad={tail_w*0.29} as={tail_w*0.29} pd={2*(tail_w+0.29)} ps={2*(tail_w+0.29)}
+XMreference3 reference reference vdd vdd sky130_fd_pr__pfet_01v8 w={tail_w} l={tail_l} nf=1 ad={tail_w*0.29} as={tail_w*0.29} pd={2*(tail_w+0.29)} ps={2*(tail_w+0.29)}
+XMreference4 reference reference vdd vdd sky130_fd_pr__pfet_01v8 w={tail_w} l={tail_l} nf=1 ad={tail_w*0.29} as={tail_w*0.29} pd={2*(tail_w+0.29)} ps={2*(tail_w+0.29)}
 
 * TAIL
+* 35.6 uA
 XMtail1 tail reference vdd vdd sky130_fd_pr__pfet_01v8 w={tail_w} l={tail_l} nf=1 ad={tail_w*0.29} as={tail_w*0.29} pd={2*(tail_w+0.29)} ps={2*(tail_w+0.29)}
 XMtail2 tail reference vdd vdd sky130_fd_pr__pfet_01v8 w={tail_w} l={tail_l} nf=1 ad={tail_w*0.29} as={tail_w*0.29} pd={2*(tail_w+0.29)} ps={2*(tail_w+0.29)}
 XMtail3 tail reference vdd vdd sky130_fd_pr__pfet_01v8 w={tail_w} l={tail_l} nf=1 ad={tail_w*0.29} as={tail_w*0.29} pd={2*(tail_w+0.29)} ps={2*(tail_w+0.29)}
@@ -59,7 +79,7 @@ XMpairn outp inn tail vdd sky130_fd_pr__pfet_01v8_lvt w={pair_w} l={pair_l} nf=1
 * LOADS
 XMloadp outp outp vss vss sky130_fd_pr__nfet_01v8_lvt w={load_w} l={load_l} nf=1 ad={load_w*0.29} as={load_w*0.29} pd={2*(load_w+0.29)} ps={2*(load_w+0.29)}
 XMloadn outn outn vss vss sky130_fd_pr__nfet_01v8_lvt w={load_w} l={load_l} nf=1 ad={load_w*0.29} as={load_w*0.29} pd={2*(load_w+0.29)} ps={2*(load_w+0.29)}
-* 17.5 uA sources
+* 16.7 uA sources
 XMsourcep1 outp ibias vss vss sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} nf=1 ad={unit_w*0.29} as={unit_w*0.29} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
 XMsourcep2 outp ibias vss vss sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} nf=1 ad={unit_w*0.29} as={unit_w*0.29} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
 XMsourcep3 outp ibias vss vss sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} nf=1 ad={unit_w*0.29} as={unit_w*0.29} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
@@ -67,6 +87,14 @@ XMsourcep4 outp ibias vss vss sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} nf=1
 XMsourcep5 outp ibias vss vss sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} nf=1 ad={unit_w*0.29} as={unit_w*0.29} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
 XMsourcep6 outp ibias vss vss sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} nf=1 ad={unit_w*0.29} as={unit_w*0.29} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
 XMsourcep7 outp ibias vss vss sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} nf=1 ad={unit_w*0.29} as={unit_w*0.29} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
+XMsourcep8 outp ibias vss vss sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} nf=1 ad={unit_w*0.29} as={unit_w*0.29} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
+XMsourcep9 outp ibias vss vss sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} nf=1 ad={unit_w*0.29} as={unit_w*0.29} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
+XMsourcep10 outp ibias vss vss sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} nf=1 ad={unit_w*0.29} as={unit_w*0.29} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
+XMsourcep11 outp ibias vss vss sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} nf=1 ad={unit_w*0.29} as={unit_w*0.29} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
+XMsourcep12 outp ibias vss vss sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} nf=1 ad={unit_w*0.29} as={unit_w*0.29} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
+XMsourcep13 outp ibias vss vss sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} nf=1 ad={unit_w*0.29} as={unit_w*0.29} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
+XMsourcep14 outp ibias vss vss sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} nf=1 ad={unit_w*0.29} as={unit_w*0.29} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
+XMsourcep15 outp ibias vss vss sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} nf=1 ad={unit_w*0.29} as={unit_w*0.29} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
 XMsourcen1 outn ibias vss vss sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} nf=1 ad={unit_w*0.29} as={unit_w*0.29} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
 XMsourcen2 outn ibias vss vss sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} nf=1 ad={unit_w*0.29} as={unit_w*0.29} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
 XMsourcen3 outn ibias vss vss sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} nf=1 ad={unit_w*0.29} as={unit_w*0.29} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
@@ -74,4 +102,20 @@ XMsourcen4 outn ibias vss vss sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} nf=1
 XMsourcen5 outn ibias vss vss sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} nf=1 ad={unit_w*0.29} as={unit_w*0.29} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
 XMsourcen6 outn ibias vss vss sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} nf=1 ad={unit_w*0.29} as={unit_w*0.29} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
 XMsourcen7 outn ibias vss vss sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} nf=1 ad={unit_w*0.29} as={unit_w*0.29} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
+XMsourcen8 outn ibias vss vss sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} nf=1 ad={unit_w*0.29} as={unit_w*0.29} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
+XMsourcen9 outn ibias vss vss sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} nf=1 ad={unit_w*0.29} as={unit_w*0.29} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
+XMsourcen10 outn ibias vss vss sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} nf=1 ad={unit_w*0.29} as={unit_w*0.29} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
+XMsourcen11 outn ibias vss vss sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} nf=1 ad={unit_w*0.29} as={unit_w*0.29} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
+XMsourcen12 outn ibias vss vss sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} nf=1 ad={unit_w*0.29} as={unit_w*0.29} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
+XMsourcen13 outn ibias vss vss sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} nf=1 ad={unit_w*0.29} as={unit_w*0.29} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
+XMsourcen14 outn ibias vss vss sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} nf=1 ad={unit_w*0.29} as={unit_w*0.29} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
+XMsourcen15 outn ibias vss vss sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} nf=1 ad={unit_w*0.29} as={unit_w*0.29} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
+
+* ESTIMATED ROUTES
+* 0.15 fF/um of minimum-width metal1 or metal2; removed once the cell is drawn and extracted
+* outputs: pair drain past the load and the 15 sources, then to the latch's gates, 60 um
+Cwire_outp outp vss 9f
+Cwire_outn outn vss 9f
+* tail: 16 tail units to the pair's sources, 50 um
+Cwire_tail tail vss 7.5f
 .ends preamp

@@ -1,8 +1,10 @@
+import re
 import unittest
 
 from camber import cdac_netlist, stress_deck
 from camber.corners import ROOT
-from camber.size import BENCH_COPIES, cell_params, copy_block, narrowest_under
+from camber.size import (BENCH_COPIES, IBIAS, PREAMP_BIAS_UNITS, PREAMP_BRANCH, PREAMP_SPLIT, cell_params, copy_block,
+                         narrowest_under)
 
 
 class GeneratedFiles(unittest.TestCase):
@@ -30,6 +32,34 @@ class NarrowestUnder(unittest.TestCase):
     def test_no_row_under_the_limit_is_refused(self):
         with self.assertRaises(RuntimeError):
             narrowest_under([(2, 9.0), (4, 8.0)], 7.0)
+
+
+class PreampCell(unittest.TestCase):
+    SWITCHES = {"XMenp", "XMenn", "XMoffn", "XMoffp"}
+
+    def setUp(self):
+        text = (ROOT / "spice" / "preamp.spice").read_text()
+        self.models = dict(re.findall(r"^(XM\w+)(?: \S+){4} sky130_fd_pr__(\w+) ", text, re.M))
+
+    def count(self, group):
+        return sum(1 for name in self.models if re.fullmatch(rf"XM{group}\d+", name))
+
+    def test_units_follow_the_split(self):
+        # make size sizes the load for one unit of PREAMP_SPLIT; the cell must hold the sources and bias to match
+        self.assertEqual(self.count("sourcep"), PREAMP_SPLIT - 1)
+        self.assertEqual(self.count("sourcen"), PREAMP_SPLIT - 1)
+        self.assertEqual(self.count("bias"), PREAMP_BIAS_UNITS)
+        tail = IBIAS * self.count("sink") / self.count("bias") * self.count("tail") / self.count("reference")
+        self.assertAlmostEqual(tail / (2 * PREAMP_BRANCH), 1.0)
+
+    def test_headroom_bench_probes_every_device(self):
+        # the headroom row's margin covers every transistor of the cell but the enable switches, each by its model
+        bench = (ROOT / "benches" / "headroom.sp").read_text()
+        probed = {}
+        for devices, model in re.findall(r"foreach device ([\w ]+)\n.*?msky130_fd_pr__(\w+)\[vds\]", bench):
+            probed.update({device: model for device in devices.split()})
+        expected = {name.lower(): model for name, model in self.models.items() if name not in self.SWITCHES}
+        self.assertEqual(probed, expected)
 
 
 if __name__ == "__main__":
