@@ -44,7 +44,7 @@ test: cosim unit ctrl-test $(CORE_GDS)
 	signoff run signoff/camber-sar.toml || status=$$?; \
 	echo; echo "== signoff/pending =="; cat signoff/pending; exit $$status
 
-# DESIGN-REVIEW GUARDS, figures in docs/review.md
+# DESIGN-REVIEW GUARDS, rows of the sign-off configuration; figures in the design review table
 review: cosim
 	$(PYTHON) -m camber.review
 
