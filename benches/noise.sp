@@ -71,10 +71,11 @@ Iprobe_decide 0 xlatch_timing.decide_r dc 0 ac 0
 * copied by make size from the latch cell; do not edit here
 .param latch_input_w=4
 .param latch_input_l=1
-.param latch_tail_w=4.5
-.param latch_tail_l=0.15
+.param latch_tail_w=0.84
+.param latch_tail_l=1
 * END LATCH SIZES
-Vlatch_cm lcm 0 0.6
+* set to the preamplifier's output common mode before the analyses
+Vlatch_cm lcm 0 0.4
 Vlatch_in lin lcm 0 ac 1
 XMltail ltail 0 vdd vdd sky130_fd_pr__pfet_01v8 w={latch_tail_w} l={latch_tail_l} nf=1 ad={latch_tail_w*0.29} as={latch_tail_w*0.29} pd={2*(latch_tail_w+0.29)} ps={2*(latch_tail_w+0.29)}
 XMlinp ldr lin ltail vdd sky130_fd_pr__pfet_01v8_lvt w={latch_input_w} l={latch_input_l} nf=1 ad={latch_input_w*0.29} as={latch_input_w*0.29} pd={2*(latch_input_w+0.29)} ps={2*(latch_input_w+0.29)}
@@ -83,11 +84,19 @@ Rldr ldr 0 1k noisy=0
 Rlds lds 0 1k noisy=0
 
 .control
+* LATCH INPUT LEVEL
+* the input pair's gates at the preamplifier's output common mode
+op
+let latch_level = (v(outp) + v(outn)) / 2
+set latch_level_text = "$&latch_level"
+destroy all
+alter vlatch_cm dc = $latch_level_text
+
 * INTEGRATION PHASE
 * second edge (inp > inn): the tail's turn-on, the integrating nodes' largest difference before the
 * decide nodes' mean reaches 0.1 V, and outp at half supply
 save v(clk) v(tcmpp) v(toutp) v(toutn) v(xlatch_timing.resetb) v(xlatch_timing.integrate_r) v(xlatch_timing.integrate_s) v(xlatch_timing.decide_r) v(xlatch_timing.decide_s)
-tran 0.01n 118n 0 0.01n
+tran 0.01n 143n 0 0.01n
 let half = supply / 2
 let decide_mean = (v(xlatch_timing.decide_r) + v(xlatch_timing.decide_s)) / 2
 let integrated = abs(v(xlatch_timing.integrate_r) - v(xlatch_timing.integrate_s))
@@ -188,6 +197,8 @@ let gain = $gain_min
 let vn_mv = sqrt(vn_pre_mv^2 + (vn_latch_mv / gain)^2)
 let c_int_ff = 1e15 * c_int
 let c_dec_ff = 1e15 * c_dec
+let latch_level = $latch_level_text
+echo "latch_level = $&latch_level"
 echo "c_int_ff = $&c_int_ff"
 echo "c_dec_ff = $&c_dec_ff"
 echo "gain = $&gain"

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from .corners import ROOT, CORNERS
-from .tables import LATCH_MISMATCH_LENGTH, MISMATCH_LENGTH, load, load_mismatch, ron_w
+from .tables import LATCH_MISMATCH_LENGTH, MISMATCH_LENGTH, at_gm_id, load, load_mismatch, ron_w
 
 VDD_MIN = CORNERS["ss_cold"]["vdd"]
 VREFP = 1.2
@@ -128,22 +128,31 @@ def preamp():
     }
 
 
+# LATCH
+# The tail is the pair's current source while it integrates. As a switch it left the pair at gm/ID near 2 at
+# ff_hot, inputs at 0.37 V: the current-factor mismatch over that overdrive, and the cross-coupled pairs over an
+# integration gain of 3, took the latch's sigma to 9.9 mV. Over 21 paired samples at ff_hot, tails for gm/ID 3,
+# 7 and 9 at tt gave 9.6, 6.9 and 6.5 mV, and 2.8, 5.8 and 8.0 ns for 3 mV at ss_cold.
+LATCH_GM_ID = 7.0
+LATCH_TAIL_LENGTH = 1.0
+VDD_TT = CORNERS["tt"]["vdd"]
+
+
 def latch():
     # the plan's 9 mV latch sigma: 7 mV for the input pair leaves 5.7 mV rss for the cross-coupled pairs
     sigma_pair = 7.0
     length = LATCH_MISMATCH_LENGTH
     w_pair, sigma_found = narrowest_under(load_mismatch(length, "tt"), sigma_pair)
-    # the tail is a switch: at ss_cold, with the inputs at the preamplifier's output level there (0.61 to
-    # 0.63 V, headroom bench), its drop at the pair's whole current takes at most a tenth of the pair's overdrive
-    vsg = VDD_MIN - 0.63
-    pair = load("pfet_01v8_lvt", length, "ss_cold")
-    overdrive = vsg - interp_at(pair, "vth", "vgs", vsg)
-    current = 2 * w_pair * interp_at(pair, "id_per_w", "vgs", vsg)
-    w_tail = ceil_to(ron_w("pfet_01v8", 0.15, VDD_MIN, "ss_cold") * current / (overdrive / 10), 0.5)
+    # the tail's current at tt, gate at vss, puts each side of the pair at LATCH_GM_ID
+    density = at_gm_id("pfet_01v8_lvt", length, LATCH_GM_ID, "tt")["id_per_w"]
+    current = 2 * w_pair * density
+    tail = load("pfet_01v8", LATCH_TAIL_LENGTH, "tt")
+    w_tail = max(ceil_to(current / interp_at(tail, "id_per_w", "vgs", VDD_TT), 0.01), 0.42)
     return {
-        "input_w": (w_pair, f"input pair: lvt, as the inputs sit near 0.6 V; narrowest at l={length:g} in the mismatch table under {sigma_pair:.0f} mV: {sigma_found:.2f} mV threshold sigma"),
+        "input_w": (w_pair, f"input pair: lvt, as the inputs sit near 0.4 V; narrowest at l={length:g} in the mismatch table under {sigma_pair:.0f} mV: {sigma_found:.2f} mV threshold sigma"),
         "input_l": (length, "input pair length: that of the latch's mismatch table"),
-        "tail_w": (w_tail, f"tail: minimum L; at ss_cold drops {overdrive * 100:.0f} mV, a tenth of the pair's overdrive, at the pair's {current * 1e6:.0f} uA"),
+        "tail_w": (w_tail, f"tail: the pair's current source, {current * 1e6:.1f} uA at tt with its gate at vss, gm/ID {LATCH_GM_ID:g} on each side"),
+        "tail_l": (LATCH_TAIL_LENGTH, "tail length: that of the table the tail is sized from"),
     }
 
 

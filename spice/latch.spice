@@ -1,12 +1,13 @@
 .subckt latch inp inn clk en outp outn vdd vss
 * BEGIN SIZES
-* input pair: lvt, as the inputs sit near 0.6 V; narrowest at l=1 in the mismatch table under 7 mV: 6.06 mV threshold sigma
+* input pair: lvt, as the inputs sit near 0.4 V; narrowest at l=1 in the mismatch table under 7 mV: 6.06 mV threshold sigma
 .param input_w=4
 * input pair length: that of the latch's mismatch table
 .param input_l=1
-* tail: minimum L; at ss_cold drops 32 mV, a tenth of the pair's overdrive, at the pair's 32 uA
-.param tail_w=4.5
-.param tail_l=0.15
+* tail: the pair's current source, 16.1 uA at tt with its gate at vss, gm/ID 7 on each side
+.param tail_w=0.84
+* tail length: that of the table the tail is sized from
+.param tail_l=1
 * cross-coupled PMOS from the integrating nodes
 .param cross_p_w=2
 .param cross_p_l=0.15
@@ -25,16 +26,41 @@
 * output latch: NOR pull-ups are in series, so they are wider
 .param hold_n_w=0.42
 .param hold_p_w=1.68
+* clock delay: long devices into a 2/2 um MOS capacitor, 6.5 to 14.5 ns over the corners
+.param delay_n_l=8
+.param delay_p_l=2.5
+.param delay_w=0.42
+.param delay_cap_w=2
+.param delay_cap_l=2
+* delay's second inverter: long, so the slow edge draws little crowbar current
+.param sharpen_l=0.5
+* equalizer: 1.2 kohm at tt, 2.3 kohm at ss_hot and fs_hot; a 300 mV input leaves 19 to 29 mV across it,
+* which unwinds while the array settles
+.param equalize_w=1
+.param equalize_l=0.15
 * END SIZES
 
 * CLOCK GATE
-* resetb is low while clk and en are both high
+* resetb is low while clk and en are both high, delayed below
 XMnandp1 clock_nand clk vdd vdd sky130_fd_pr__pfet_01v8 w={logic_p_w} l={logic_l} nf=1 ad={logic_p_w*0.29} as={logic_p_w*0.29} pd={2*(logic_p_w+0.29)} ps={2*(logic_p_w+0.29)}
 XMnandp2 clock_nand en vdd vdd sky130_fd_pr__pfet_01v8 w={logic_p_w} l={logic_l} nf=1 ad={logic_p_w*0.29} as={logic_p_w*0.29} pd={2*(logic_p_w+0.29)} ps={2*(logic_p_w+0.29)}
 XMnandn1 clock_nand clk nand_mid vss sky130_fd_pr__nfet_01v8 w={logic_n_w} l={logic_l} nf=1 ad={logic_n_w*0.29} as={logic_n_w*0.29} pd={2*(logic_n_w+0.29)} ps={2*(logic_n_w+0.29)}
 XMnandn2 nand_mid en vss vss sky130_fd_pr__nfet_01v8 w={logic_n_w} l={logic_l} nf=1 ad={logic_n_w*0.29} as={logic_n_w*0.29} pd={2*(logic_n_w+0.29)} ps={2*(logic_n_w+0.29)}
-XMbufp1 clock clock_nand vdd vdd sky130_fd_pr__pfet_01v8 w={logic_p_w} l={logic_l} nf=1 ad={logic_p_w*0.29} as={logic_p_w*0.29} pd={2*(logic_p_w+0.29)} ps={2*(logic_p_w+0.29)}
-XMbufn1 clock clock_nand vss vss sky130_fd_pr__nfet_01v8 w={logic_n_w} l={logic_l} nf=1 ad={logic_n_w*0.29} as={logic_n_w*0.29} pd={2*(logic_n_w+0.29)} ps={2*(logic_n_w+0.29)}
+
+* CLOCK DELAY
+* The gated clock reaches the latch 6.5 to 14.5 ns late, so it evaluates and resets that long after the
+* clock's edges. The controller switches the array at the clock's fall: the equalizer, which opens at
+* the reset, holds the preamplifier balanced while the array settles, and the preamplifier still has
+* about a half period before the decision. Gated first, so a disabled latch's delay draws nothing.
+XMslowp slow clock_nand vdd vdd sky130_fd_pr__pfet_01v8 w={delay_w} l={delay_p_l} nf=1 ad={delay_w*0.29} as={delay_w*0.29} pd={2*(delay_w+0.29)} ps={2*(delay_w+0.29)}
+XMslown slow clock_nand vss vss sky130_fd_pr__nfet_01v8 w={delay_w} l={delay_n_l} nf=1 ad={delay_w*0.29} as={delay_w*0.29} pd={2*(delay_w+0.29)} ps={2*(delay_w+0.29)}
+XMslowcap vss slow vss vss sky130_fd_pr__nfet_01v8 w={delay_cap_w} l={delay_cap_l} nf=1 ad={delay_cap_w*0.29} as={delay_cap_w*0.29} pd={2*(delay_cap_w+0.29)} ps={2*(delay_cap_w+0.29)}
+XMsharpp clock_delayed slow vdd vdd sky130_fd_pr__pfet_01v8 w={delay_w} l={sharpen_l} nf=1 ad={delay_w*0.29} as={delay_w*0.29} pd={2*(delay_w+0.29)} ps={2*(delay_w+0.29)}
+XMsharpn clock_delayed slow vss vss sky130_fd_pr__nfet_01v8 w={delay_w} l={sharpen_l} nf=1 ad={delay_w*0.29} as={delay_w*0.29} pd={2*(delay_w+0.29)} ps={2*(delay_w+0.29)}
+
+* CLOCK BUFFERS
+XMbufp1 clock clock_delayed vdd vdd sky130_fd_pr__pfet_01v8 w={logic_p_w} l={logic_l} nf=1 ad={logic_p_w*0.29} as={logic_p_w*0.29} pd={2*(logic_p_w+0.29)} ps={2*(logic_p_w+0.29)}
+XMbufn1 clock clock_delayed vss vss sky130_fd_pr__nfet_01v8 w={logic_n_w} l={logic_l} nf=1 ad={logic_n_w*0.29} as={logic_n_w*0.29} pd={2*(logic_n_w+0.29)} ps={2*(logic_n_w+0.29)}
 XMbufp2 resetb clock vdd vdd sky130_fd_pr__pfet_01v8 w={buffer_p_w} l={logic_l} nf=1 ad={buffer_p_w*0.29} as={buffer_p_w*0.29} pd={2*(buffer_p_w+0.29)} ps={2*(buffer_p_w+0.29)}
 XMbufn2 resetb clock vss vss sky130_fd_pr__nfet_01v8 w={buffer_n_w} l={logic_l} nf=1 ad={buffer_n_w*0.29} as={buffer_n_w*0.29} pd={2*(buffer_n_w+0.29)} ps={2*(buffer_n_w+0.29)}
 
@@ -73,6 +99,17 @@ XMnornp2 outn set_s norn_mid vdd sky130_fd_pr__pfet_01v8 w={hold_p_w} l={logic_l
 XMnornn1 outn outp vss vss sky130_fd_pr__nfet_01v8 w={hold_n_w} l={logic_l} nf=1 ad={hold_n_w*0.29} as={hold_n_w*0.29} pd={2*(hold_n_w+0.29)} ps={2*(hold_n_w+0.29)}
 XMnornn2 outn set_s vss vss sky130_fd_pr__nfet_01v8 w={hold_n_w} l={logic_l} nf=1 ad={hold_n_w*0.29} as={hold_n_w*0.29} pd={2*(hold_n_w+0.29)} ps={2*(hold_n_w+0.29)}
 
+* EQUALIZER
+* Once the latch has decided, its inputs, which are the preamplifier's outputs, are shorted until it
+* resets. The preamplifier's loads carry 1/16 of its branch: after a large input its low side collapses
+* and took some 30 ns to come back, so a small input after a large one read the last one's sign.
+* decided is high while either sense inverter is low: a decision is made and held
+XMdecidedp1 decided sense_rb vdd vdd sky130_fd_pr__pfet_01v8 w={logic_p_w} l={logic_l} nf=1 ad={logic_p_w*0.29} as={logic_p_w*0.29} pd={2*(logic_p_w+0.29)} ps={2*(logic_p_w+0.29)}
+XMdecidedp2 decided sense_sb vdd vdd sky130_fd_pr__pfet_01v8 w={logic_p_w} l={logic_l} nf=1 ad={logic_p_w*0.29} as={logic_p_w*0.29} pd={2*(logic_p_w+0.29)} ps={2*(logic_p_w+0.29)}
+XMdecidedn1 decided sense_rb decided_mid vss sky130_fd_pr__nfet_01v8 w={logic_n_w} l={logic_l} nf=1 ad={logic_n_w*0.29} as={logic_n_w*0.29} pd={2*(logic_n_w+0.29)} ps={2*(logic_n_w+0.29)}
+XMdecidedn2 decided_mid sense_sb vss vss sky130_fd_pr__nfet_01v8 w={logic_n_w} l={logic_l} nf=1 ad={logic_n_w*0.29} as={logic_n_w*0.29} pd={2*(logic_n_w+0.29)} ps={2*(logic_n_w+0.29)}
+XMequalize inp decided inn vss sky130_fd_pr__nfet_01v8 w={equalize_w} l={equalize_l} nf=1 ad={equalize_w*0.29} as={equalize_w*0.29} pd={2*(equalize_w+0.29)} ps={2*(equalize_w+0.29)}
+
 * ESTIMATED ROUTES
 * 0.15 fF/um of metal1 inside the cell, about 15 x 10 um
 Cwire_integrate_r integrate_r vss 1.5f
@@ -81,6 +118,8 @@ Cwire_integrate_s integrate_s vss 1.5f
 Cwire_decide_r decide_r vss 2.25f
 Cwire_decide_s decide_s vss 2.25f
 Cwire_tail tail vss 1.2f
+Cwire_slow slow vss 0.75f
+Cwire_clock_delayed clock_delayed vss 0.75f
 Cwire_clock_nand clock_nand vss 0.75f
 Cwire_clock clock vss 0.75f
 * resetb: tail gate and four reset switches, 15 um
@@ -89,4 +128,6 @@ Cwire_sense_rb sense_rb vss 0.75f
 Cwire_sense_sb sense_sb vss 0.75f
 Cwire_set_r set_r vss 0.75f
 Cwire_set_s set_s vss 0.75f
+* decided: NAND beside the sense inverters to the equalizer between the inputs, 10 um
+Cwire_decided decided vss 1.5f
 .ends latch
