@@ -26,7 +26,7 @@
 * output latch: NOR pull-ups are in series, so they are wider
 .param hold_n_w=0.42
 .param hold_p_w=1.68
-* clock delay: long devices into a 2/2 um MOS capacitor, 6.5 to 14.5 ns over the corners
+* clock delay: long devices into a 2/2 um MOS capacitor, 6.5 to 14.5 ns at the five corners, 5.7 ns at ff, 1.98 V, -40 C
 .param delay_n_l=8
 .param delay_p_l=2.5
 .param delay_w=0.42
@@ -48,7 +48,7 @@ XMnandn1 clock_nand clk nand_mid vss sky130_fd_pr__nfet_01v8 w={logic_n_w} l={lo
 XMnandn2 nand_mid en vss vss sky130_fd_pr__nfet_01v8 w={logic_n_w} l={logic_l} nf=1 ad={logic_n_w*0.29} as={logic_n_w*0.29} pd={2*(logic_n_w+0.29)} ps={2*(logic_n_w+0.29)}
 
 * CLOCK DELAY
-* The gated clock reaches the latch 6.5 to 14.5 ns late, so it evaluates and resets that long after the
+* The gated clock reaches the latch 5.7 to 14.5 ns late, so it evaluates and resets that long after the
 * clock's edges. The controller switches the array at the clock's fall: the equalizer, which opens at
 * the reset, holds the preamplifier balanced while the array settles, and the preamplifier still has
 * about a half period before the decision. Gated first, so a disabled latch's delay draws nothing.
