@@ -49,9 +49,10 @@ delete all
 
 * TRIP POINTS
 * Two rising ramps: a coarse one of 12 edges of 4 mV, then 18 edges of 0.25 mV from just below the edge
-* before the coarse trip. A trip is the first edge that decides 1, and lies between that edge's input
-* and the one before it. The ramp is read at its source. Values pass between transients as variables,
-* since each transient starts a plot of its own. The latch's memory is measured by the latch bench.
+* before the coarse trip. A trip is the first edge that decides 1, and lies between the input where the
+* latch evaluated at that edge and the one before it. The ramp is read at its source. Values pass
+* between transients as variables, since each transient starts a plot of its own. The latch's memory is
+* measured by the latch bench.
 set period = 62.5e-9
 set first_edge = 50e-9
 set ramp_start = 175e-9
@@ -63,13 +64,15 @@ foreach pass 1 2
   let ramp_end = $ramp_start + $edges * $period
   let t_stop = ramp_end + 20e-9
   alter @vramp[pwl] = [ 0 $comparator_from $ramp_start $comparator_from $&ramp_end $&comparator_to ]
-  save v(ramp) v(cm) v(cmpp)
+  save v(ramp) v(cm) v(cmpp) v(xlatch.resetb)
   tran 1n $&t_stop
   let half = supply / 2
   let vid = v(ramp) - v(cm)
   meas tran trip when v(cmpp)=half rise=1 from=60n
   let trip_edge = $first_edge + $period * floor((trip - $first_edge) / $period)
-  meas tran vid_edge find vid at=$&trip_edge
+  * read where the latch evaluated, which its clock delay puts up to 15 ns after the edge
+  meas tran trip_evaluation when v(xlatch.resetb)=half fall=1 from=$&trip_edge
+  meas tran vid_edge find vid at=$&trip_evaluation
   * half a step back, towards the ramp's start
   let comparator_trip = vid_edge - $comparator_step / 2
   if $pass = 1
