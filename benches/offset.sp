@@ -48,8 +48,8 @@ destroy all
 delete all
 
 * TRIP POINTS
-* Two rising ramps: a coarse one of 12 edges of 4 mV, then 18 edges of 0.25 mV from just below the edge
-* before the coarse trip. A trip is the first edge that decides 1, and lies between the input where the
+* Two rising ramps: a coarse one of 12 edges of 4 mV, then 26 edges of 0.25 mV from 1.5 coarse steps
+* below the coarse trip's edge, as the coarse ramp moves while the latch's delay runs. A trip is the first edge that decides 1, and lies between the input where the
 * latch evaluated at that edge and the one before it. The ramp is read at its source. Values pass
 * between transients as variables, since each transient starts a plot of its own. The latch's memory is
 * measured by the latch bench.
@@ -76,12 +76,12 @@ foreach pass 1 2
   * half a step back, towards the ramp's start
   let comparator_trip = vid_edge - $comparator_step / 2
   if $pass = 1
-    * 18 edges of a sixteenth of the coarse step, from 1.0625 coarse steps below the coarse trip's edge
-    let next_from = vid_edge - 1.0625 * $comparator_step
+    * 26 edges of a sixteenth of the coarse step, from 1.5 coarse steps below the coarse trip's edge
+    let next_from = vid_edge - 1.5 * $comparator_step
     set comparator_from = "$&next_from"
     let next_step = $comparator_step / 16
     set comparator_step = "$&next_step"
-    set edges = 18
+    set edges = 26
   end
   if $pass = 2
     set vos_rise = "$&comparator_trip"
