@@ -1,100 +1,334 @@
 Design review
 =============
 
-The plan was reviewed twice before the circuits were built, by reading the
-specification and the plan and working concrete cases by hand. No simulation
-was run in either review. Every case below was checked against the plan's own
-arithmetic, the plan was changed where the case held, and no limit was eased.
-The figures of the runs that guard each case are in the Review table.
+This table holds every case that a design review of camber-sar has found: the
+two reviews of the architecture before any circuit existed (R1 to R7 in the
+camber-sar design review of the plan; S1 and S2 from a second reading of the
+architecture here), the review of the first circuits (F1 to F8, same document,
+section Review of the first circuits), and the reviews that each change of a block's topology gets from a
+fresh reader before it is kept (L1, L2 for the level-down gate drives, E1 to
+E6 for the comparator's equalizer, D1 to D5 for its clock delay). The first two reviews worked their
+cases by hand; the later ones ran benches of their own.
 
-First review
-------------
+"Covered by" names the run that guards the case: a row of the project's own
+configuration (``signoff/camber-sar.toml``) or of the specification runs in CI;
+a bench outside CI says so. Figures are those of the CI run of commit
+ec1f194 (``.ci/run`` on a clean clone, 2026-12-25) unless the column names
+another run. Status is one of: met (the guard runs and holds), open (the guard
+runs and misses; the case stands in ``signoff/pending``), pending (the guard is
+not built yet and stands in ``signoff/pending``), or kept (the case holds by
+construction, with no figure to judge).
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 8 30 22
+   :widths: 5 27 6 24 18 14 6
 
    * - Case
      - Failing case
      - Severity
      - Fix
      - Covered by
+     - Figure
+     - Status
    * - R1
      - With x reset to VDD, the preamplifier's NMOS pair and PMOS diode loads
-       had no headroom at ss_cold, 1.62 V; gain fell below 1 and the latch's
-       offset reached the input undivided.
+       had no headroom at ss_cold, 1.62 V; its gain fell below 1 and the
+       latch's offset reached the input undivided.
      - high
-     - x resets to vss and Cs holds at Vrefp, so the comparator works at 0.14
-       to 0.44 V; PMOS pair with lvt diode loads carrying a fifth of each
-       branch and NMOS current sources for the rest; PMOS-input StrongARM.
-     - headroom bench at four corners: gain and every device's Vds - Vdsat
-       at both ends of the conversion common mode
+     - x resets to vss and Cs holds at Vrefp, so the comparator works at
+       0.14 to 0.44 V; PMOS lvt pair, NMOS lvt diode loads carrying part of
+       each branch and NMOS current sources for the rest; PMOS-input
+       StrongARM latch.
+     - rows headroom_gain and headroom_margin at five corners: gain and every
+       device's Vds - Vdsat at both ends of the conversion common mode
+     - gain at least 6.07 (fs_hot), margin at least 93.4 mV (fs_hot)
+     - met
    * - R2
      - The SNDR tone at bin 2007 of 8192 lay at 245 kHz, not near 490 kHz.
      - medium
      - Bin 4013 of 8192 (489.9 kHz).
-     - model bench (not built yet, listed as pending)
+     - row sndr of the model (not built yet)
+     - none
+     - pending
    * - R3
      - Tracking returned through a 2 kOhm reset switch, about five time
-       constants in the window, 2 to 3 LSB unsampled at ss with cap high.
+       constants in the window: 2 to 3 LSB unsampled at ss with cap high.
      - medium
      - top_reset at most 400 Ohm at ss_cold, about 25 time constants.
-     - tracking bench at ss_hot and ss_cold: residual at the sampling edge
+     - rows track_sample and track_held at ss_hot and ss_cold
+     - sampling residual at most 1.12e-06 LSB, held difference at most 0.000451 LSB
+     - met
    * - R4
-     - The block offset budgets gave 3 sigma of 10.6 mV against 12 mV, so one
-       seed set in five would miss.
+     - The block offset budgets gave 3 sigma of 10.6 mV against 12 mV, so
+       one seed set in five would miss.
      - medium
      - Preamplifier sigma at most 2 mV with loads and sources, latch sigma at
        most 9 mV over a gain of at least 5.
-     - offset bench prints the preamplifier's and the latch's own offsets
+     - row offset at five corners, 50 samples; the bench prints the
+       preamplifier's own offset and gain beside the total
+     - -4.55 to 4.84 mV over the five corners
+     - met
    * - R5
-     - en falling mid-frame stopped the comparator at once while the
+     - en falling mid-frame stopped the comparator at once, while the
        controller, two cycles behind, raised done on a wrong code.
      - high
      - Preamplifier and latch run on en or busy; a frame in which the
        synchronised en falls ends without done; idle holds the edge-15
        pattern.
-     - abort bench (en dropped mid-frame and raised again)
+     - rows abort_cut, abort_late and abort_next at tt; planted fault
+       abort_flag_kept_from_idle
+     - 0 and 0 done pulses, 0 LSB
+     - met
    * - R6
      - The bench's 10 uA bias had no path with en low.
      - medium
      - The bias is switched with the converter; the preamplifier ties ibias
        to vss while disabled.
-     - powerdown bench; wake bench starts from the true off state
+     - row powerdown; the wake bench starts from the true off state
+     - 0.521 uA at ff_hot
+     - met
    * - R7
      - At ff, 1.98 V, the boosted gate at vin + VDD stood about 2.9 V across
        the channel's grounded end for a few ns.
      - high
      - sp parks at Vrefp before tracking; the boosted gate rises over about
-       10 ns.
-     - stress bench at ff_hot with 1.25 V in: largest device voltages and
-       the lowest x
-
-Second review
--------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 34 8 30 22
-
-   * - Case
-     - Failing case
-     - Severity
-     - Fix
-     - Covered by
+       10 ns; reset, hold and driver gates swing to Vrefp (L1).
+     - rows stress_vmax and stress_xmin at ff_hot with 1.25 V in
+     - 2.023 V against 1.98 V; x at least -0.116 V
+     - open
    * - S1
      - The host's 10 uA stopped with en while busy kept a frame running, so a
        frame could finish, or the next one start, on an unsettled bias and
        still assert done.
      - high
-     - The host keeps the bias on while en or busy is high. This is part of
-       the ibias port's description, and every converter bench does it.
-     - converter benches' bias source; abort bench
+     - The host keeps the bias on while en or busy is high: part of the
+       ibias port's description, and every converter bench does it.
+     - the bias source of every converter bench; rows abort_cut, abort_late,
+       abort_next
+     - as R5
+     - met
    * - S2
      - The last, aborted frame of a burst overwrote the code that done had
        announced, because code was registered at every edge 15.
      - medium
      - code is loaded only at an edge 15 that also asserts done, and is held
        through sleep.
-     - controller testbench (Icarus); the cocotb bench is not built yet and
-       is listed as pending
+     - the controller's Icarus testbench in ``make test``; the cocotb bench of
+       the logic row is not built yet
+     - testbench passes
+     - pending
+   * - F1
+     - At fs, 1.62 V, 85 C and x = 0.14 V the preamplifier's pair left
+       saturation (margin -73 mV, gain 1.35) and the offset row read -16.0 mV
+       at 3 sigma.
+     - high
+     - A fifth corner fs_hot and the offset row at every corner. The diode
+       loads carry 1/16 of each branch at 12/1 um, so their Vgs at fs_hot
+       stays under 0.42 V; NMOS units 2/8 um, PMOS units 8/2 um, tail
+       35.6 uA.
+     - rows headroom_gain, headroom_margin and offset at fs_hot; ``make
+       crossings`` (outside CI) at ff and fs, 1.62 V, 85 C
+     - gain 6.07, margin 93.4 mV, offset -4.47 to 4.81 mV at fs_hot
+     - met
+   * - F2
+     - Most nets carried no estimated wire load.
+     - medium
+     - An explicit capacitance to vss on every routed net between and inside
+       the blocks, 0.15 fF/um over its planned route, stated beside it; the
+       array's estimates went once it was drawn and extracted.
+     - every converter row; the array by its extracted netlist
+     - (no figure of its own)
+     - kept
+   * - F3
+     - The converter benches drove clk, rst_n and en from ideal sources.
+     - medium
+     - 50 ohm and 1 ns edges, as the comparator benches drive their clock.
+     - the shared converter bench of every whole-converter row
+     - (no figure of its own)
+     - kept
+   * - F4
+     - The wake bench could pass a converter that is wrong in every frame:
+       one input on a code edge, judged only against a later frame.
+     - high
+     - The first code is judged against the ideal transfer within 11 codes
+       (the offset budget plus 1 LSB) at three mid-code inputs (codes 57, 512
+       and 966), with en raised 1 ns after a falling edge, the synchroniser's
+       worst phase.
+     - row wake at five corners
+     - first correct code at most 1.6879 us (limit 2 us)
+     - met
+   * - F5
+     - The static fit accepted an inverted or halved transfer.
+     - high
+     - The fit refuses a slope outside 0.9 to 1.1 of the ideal 2.419 mV a
+       code, with unit tests of an inverted and a halved transfer; row
+       convert at tt on sixteen inputs.
+     - rows static (five corners, extracted core) and convert (tt); the unit
+       tests in ``make test``
+     - static at most 0.3837 LSB, convert 0.4216 LSB
+     - met
+   * - F6
+     - The latch's noise term counted only its input pair.
+     - low
+     - The noise bench counts the latch's input pair, the reset kT/C of its
+       integrating nodes and, as a stated hand estimate, its cross-coupled
+       pairs with the decision nodes' reset; the tail's term is stated as
+       negligible.
+     - row noise at ss_hot
+     - 0.184 mV at ss_hot
+     - met
+   * - F7
+     - The tracking and stress benches left x without the preamplifier.
+     - medium
+     - The preamplifier and latch sit on x in both benches.
+     - rows track_sample, track_held, stress_vmax, stress_xmin
+     - as R3 and R7
+     - kept
+   * - F8
+     - CI ran none of the review's guards.
+     - high
+     - Each guard is a row of the project's own configuration with the limit
+       the review set.
+     - the rows named under R1, R3, R5 and R7
+     - as those cases
+     - met
+   * - L1
+     - The vdd-level control lines overshoot the rail by Miller kick into the
+       thin-oxide gates of the new level-down inverters: 2.034 to 2.052 V
+       with 15 to 30 fF routes (reviewer's bench, ff_hot).
+     - high
+     - Suggested: a thick-oxide input stage. Not adopted; the overshoot is
+       part of R7's open figure.
+     - row stress_vmax at ff_hot (1.994 to 2.007 V on these inverters)
+     - as R7
+     - open
+   * - L2
+     - The reset, hold and driver gates have no drive until vrefp reaches
+       about 0.97 V, so x floats while vrefp is absent (reset on-resistance
+       13.5 kOhm at 0.7 V).
+     - low
+     - The vrefp port's description asks the host for vrefp before en.
+     - the port table of the README
+     - none
+     - kept
+   * - E1
+     - With the equalizer opening at the clock's fall, a small input after
+       the MSB step kept the last decision's sign: from x = +300 mV to
+       about -0.45 mV, the sign flipped only at -0.218 mV (ss_hot) and
+       -0.296 mV (fs_hot) on x, up to 0.25 LSB (reviewer's bench); the
+       convert row read 0.868 LSB at tt (signoff sim, convert).
+     - medium
+     - The latch's clock is delayed 6.5 to 14.5 ns after its gate, so the
+       equalizer opens after the array has settled; on the delayed latch
+       the same case flips at +0.005 to +0.026 mV (reviewer's bench, five
+       corners and sf, 1.62 V, -40 C).
+     - row convert at tt (inputs beside the quarter- and eighth-scale
+       carries, which follow the MSB step); row static at five corners
+     - convert 0.4216 LSB at tt
+     - met
+   * - E2
+     - The equalizer's size comment gave about 0.6 kOhm; the kit gives
+       1.23 kOhm at tt and 2.33 kOhm at ss_hot, 19 to 29 mV left across it
+       after a 300 mV input.
+     - low
+     - Comment corrected.
+     - (comment)
+     - none
+     - kept
+   * - E3
+     - A first clock delay ahead of the clock gate made the disabled latch
+       draw 1.84 uA at ff_hot with the clock running (0.22 uA before).
+     - high
+     - The delay follows the clock gate; the disabled latch draws 0.22 uA
+       at ff_hot again.
+     - row powerdown at ff_hot
+     - 0.521 uA at ff_hot
+     - met
+   * - E4
+     - The equalizer's closing kicks x by up to +1.2 mV (fs_hot, 300 mV
+       input); 0.004 to 0.026 mV of it is left at the next evaluation.
+     - low
+     - None needed.
+     - row offset; row static
+     - as R4, F5
+     - kept
+   * - E5
+     - After a small decision the trip moves by +0.019 mV at ff_hot, so a
+       constant 7.4 uV on x reads alternating signs.
+     - low
+     - None needed (0.008 LSB).
+     - row offset (rising and falling trips)
+     - as R4
+     - kept
+   * - E6
+     - The delay's comment gave 7 to 16 ns; the reviewer's bench reads
+       6.45 ns (ff_hot) to 14.5 ns (ss_hot) for evaluation and 7.8 to
+       14.3 ns for reset.
+     - low
+     - Comment corrected.
+     - (comment)
+     - none
+     - kept
+   * - D1
+     - After the MSB step the equalizer opens before the array has settled
+       at 1.98 V and -40 C, so the next decision reads part of the last
+       one: its threshold at x moves by -4.14 to -4.38 mV at fs, 1.98 V,
+       -40 C (3.6 LSB), -2.2 mV at tt, 1.98 V, -40 C and -1.1 mV at ff,
+       1.98 V, -40 C, against -0.41 to -0.46 mV at tt, 1.8 V (reviewer's
+       bench of the extracted array, its drivers and the comparator). The
+       delay halves from 1.62 to 1.98 V, while the drivers, whose gates
+       swing to vrefp, settle the array no faster.
+     - high
+     - Suggested: release the equalizer on an edge of its own that does not
+       follow the supply (a delay from the ibias mirror, or the clock's
+       rise with the evaluation not delayed by the same chain), or keep the
+       preamplifier's low output from collapsing. A longer delay
+       (delay_n_l = 16) mends this case but leaves 3.45 ns before the
+       controller samples at ss_cold. Not mended yet.
+     - no row yet: the static row's inputs leave some 37 mV after the MSB
+       step, and the convert row runs at tt, 1.8 V
+     - none in CI
+     - open
+   * - D2
+     - The clock's rise to a valid cmp at the controller's receiver takes
+       22.86 ns at ss_cold for 0.1 mV at the latch, 14.41 ns of it the
+       delay: 8.39 ns before the controller samples at the fall (1.37x).
+     - medium
+     - Suggested: no delay on the evaluation (with D1's fix). The
+       controller's flow must take cmp's arrival as an input delay.
+     - latch bench (``make crossings``): clock to output 19.9 ns at ss_cold
+       for 3 mV
+     - none in CI
+     - open
+   * - D3
+     - The delay's long devices couple the clock gate's edges onto the slow
+       node, which leaves the rails every cycle: -0.704 to 2.357 V at
+       ff_hot, so the sharpening PMOS sees about 2.68 V, and the NMOS drain
+       junction is forward-biased 16 million times a second beside the
+       comparator.
+     - medium
+     - Suggested: minimum-length switches in series with long devices
+       whose gates are static, or a current-starved stage. Not mended yet.
+     - no row: the stress row measures the switches and drivers
+     - none in CI
+     - open
+   * - D4
+     - The latch's reset pulls the preamplifier's output common mode down
+       about 0.14 V at fs_hot, and the equalizer opens 0.3 ns later, so
+       0.055 mV (ss_cold) to 0.14 mV (fs_hot) at x is left against the last
+       decision.
+     - low
+     - Suggested: hold the equalizer past the reset (part of D1's fix).
+     - row offset; row static
+     - as R4, F5
+     - kept
+   * - D5
+     - The delay's comment held only at the five corners: over five
+       processes, 1.62 and 1.98 V and -40 and 85 C the evaluation delay
+       runs from 5.70 to 14.49 ns and the reset delay from 5.71 to
+       14.32 ns.
+     - low
+     - Comment states both.
+     - (comment)
+     - none
+     - kept

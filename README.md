@@ -1,6 +1,6 @@
 # camber-sar
 
-camber-sar is a 10-bit, 1 MS/s fully differential SAR ADC hard IP on SKY130 (sky130_fd_pr 1.8 V devices) for the housekeeping channel of a power-management chip. It samples on a separate bootstrapped sampling capacitor, converts with switchback capacitor switching on a unit array of cap_mim_m3_1 capacitors, and decides with a power-gated preamplifier and a StrongARM latch under a synchronous 16-cycle controller. It converts in short bursts and sleeps between them. It ports the switchback design of the published 90 nm, 1.0 V converter to SKY130's 1.8 V devices.
+camber-sar is a 10-bit, 1 MS/s fully differential SAR ADC hard IP on SKY130 (sky130_fd_pr 1.8 V devices) for the housekeeping channel of a power-management chip. It samples on a separate bootstrapped sampling capacitor, converts with switchback capacitor switching on a unit array of cap_mim_m3_1 capacitors, and decides with a power-gated preamplifier and a StrongARM latch, which shorts the preamplifier's outputs from its decision until the array has settled, under a synchronous 16-cycle controller. It converts in short bursts and sleeps between them. It ports the switchback design of the published 90 nm, 1.0 V converter to SKY130's 1.8 V devices.
 
 ```
  vinp -50R-[bootstrap]-sp--||Cs 496u||--+-- xp --+
@@ -14,18 +14,19 @@ camber-sar is a 10-bit, 1 MS/s fully differential SAR ADC hard IP on SKY130 (sky
 
 ## Results
 
-The table holds the specification's rows as `signoff run signoff/camber-sar.toml` judges them. Every transistor figure is from the schematic core with estimated wire loads: the core is not drawn yet. Rows without a figure are not built yet and stand in `signoff/pending`.
+The table holds the specification's rows as `signoff run signoff/camber-sar.toml` judges them. The static and convert rows, and every bench that simulates the whole converter, are judged on the drawn and extracted core (`make core`: the capacitor array with its wiring capacitance); the other blocks are simulated from their SPICE netlists with estimated wire loads. Rows without a figure are not built yet and stand in `signoff/pending`, as does the stress row that misses.
 
-Figures of the last CI run on a clean clone (2026-12-24, `.ci/run`, 8 cores), copied from its `spec/table.md`:
+Figures of the CI run of commit ec1f194 on a clean clone (2026-12-25, `.ci/run`, 8 cores), copied from its `spec/table.md`:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| six DC inputs across full scale, worst error after offset and gain removal, extracted core (1 LSB = 2.34 mV) | at most 1 | 0.3837 | LSB | tt | 0.3837 | 0.3837 | met on the schematic |
-| end of the first correct conversion after enable | at most 2 | 1.6674 | us | ss_cold | 1.6672 | 1.6674 | met on the schematic |
-| three mid-scale codes with Vrefp through 200 ohm against 10 ohm, no buffer | at most 1 | 1 | LSB | ss_hot | 1 | 1 | met on the schematic |
-| analog supply plus reference power at 1 MS/s | at most 300 | 109.72 | uW | tt | 109.72 | 109.72 | met on the schematic |
-| comparator input-referred noise: preamplifier .noise plus latch noise over preamplifier gain | at most 0.6 | 0.21233 | mV | ss_hot | 0.21233 | 0.21233 | met on the schematic |
-| comparator offset, mean plus and minus three sigma over fixed-seed mismatch, no trim | at least -12, at most 12 | -5.2753 | mV | tt, 3sigma of 50 samples | -5.2753 | 5.1886 | met on the schematic |
+| the whole converter at the typical corner: sixteen DC inputs across full scale, each side of the mid-scale and quarter-scale carries among them, worst error after offset and gain removal (1 LSB = 2.34 mV) | at most 1 | 0.4216 | LSB | tt | 0.4216 | 0.4216 | met on the schematic |
+| six DC inputs across full scale, worst error after offset and gain removal, extracted core (1 LSB = 2.34 mV) | at most 1 | 0.3837 | LSB | tt | 0.325 | 0.3837 | met on the schematic |
+| end of the first correct conversion after enable | at most 2 | 1.6879 | us | ss_cold | 1.6877 | 1.6879 | met on the schematic |
+| three mid-scale codes with Vrefp through 200 ohm against 10 ohm, no buffer | at most 1 | 0 | LSB | ss_hot | 0 | 0 | met on the schematic |
+| analog supply plus reference power at 1 MS/s | at most 300 | 125.05 | uW | tt | 125.05 | 125.05 | met on the schematic |
+| comparator input-referred noise: preamplifier .noise plus latch noise over preamplifier gain | at most 0.6 | 0.1837 | mV | ss_hot | 0.1837 | 0.1837 | met on the schematic |
+| comparator offset, mean plus and minus three sigma over fixed-seed mismatch, no trim | at least -12, at most 12 | 4.8389 | mV | tt, 3sigma of 50 samples | -4.5457 | 4.8389 | met on the schematic |
 | model SNDR near 490 kHz with capacitor mismatch, kT/C, switch resistance, comparator noise and offset, reference settling | at least 55 |  | dB |  |  |  | not measured |
 | noise-free model codes against the transistors on the six DC inputs | at most 1 |  | LSB |  |  |  | not measured |
 | failed cases of the controller's cocotb bench and Icarus reset test | at most 0 |  |  |  |  |  | not measured |
@@ -33,10 +34,26 @@ Figures of the last CI run on a clean clone (2026-12-24, `.ci/run`, 8 cores), co
 | worst hold slack of the routed controller, over the flow's slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | DRC errors in the controller's final GDS | at most 0 |  |  |  |  |  | not measured |
 | model INL from the ramp record | at most 1 |  | LSB |  |  |  | not measured (stretch) |
-| analog supply current with the converter disabled | at most 2 | 0.53743 | uA | ff_hot | 0.53743 | 0.53743 | met on the schematic (stretch) |
+| analog supply current with the converter disabled | at most 2 | 0.52087 | uA | ff_hot | 0.52087 | 0.52087 | met on the schematic (stretch) |
 | controller power from the flow at 16 MHz (not part of the 300 uW row) | no limit |  | uW |  |  |  | not measured (stretch) |
 
-The reference row's 1 LSB comes from its 0 mV input, which lies on the 511 to 512 transition: 511 through 10 ohm and 512 through 200 ohm in this run; the -100 mV and +100 mV inputs give the same code through both (470 and 553). The run before the latch was resized read 0 LSB on all three.
+The project's own rows (the design review's guards, `signoff/camber-sar.toml`) in the same run:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| preamplifier differential gain, lower of the two ends of the conversion common mode (x at 0.14 and 0.44 V) | at least 5 | 6.065 |  | fs_hot | 6.065 | 10.271 | met on the schematic |
+| smallest Vds - Vdsat of every preamplifier device at both ends of the conversion common mode | at least 0 | 93.374 | mV | fs_hot | 93.374 | 247.06 | met on the schematic |
+| x's residual at the sampling edge after a full-scale step, against a copy that tracked for 1.2 us (LSB at x) | at most 0.25 | 1.118e-06 | LSB | ss_hot | 5.6205e-08 | 1.118e-06 | met on the schematic |
+| held difference after the hold switch closes, same step and copy (LSB at x) | at most 0.25 | 0.00045107 | LSB | ss_hot | 9.0074e-05 | 0.00045107 | met on the schematic |
+| done pulses of a frame in which en falls after edge 5 and rises again before edge 12 | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| done pulses of a frame in which en falls 10 ns after edge 13 | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| code of the first frame after the cut against the first frame before it, same input | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
+| largest \|Vgs\|, \|Vgd\| or \|Vds\| of every device of the bootstrap, top_reset, hold_sw and drivers over two frames with +-1.25 V in | at most 1.98 | 2.0227 | V | ff_hot | 2.0227 | 2.0227 | missed on the schematic |
+| lowest x over the same two frames (junctions stay off) | at least -0.3 | -0.11572 | V | ff_hot | -0.11572 | -0.11572 | met on the schematic |
+
+The drawn core, `signoff run signoff/cdac.toml` in the same run: DRC and LVS (Magic, netgen) and C-only extraction pass, and the worst bit weight of the extracted array against the binary ratio is 0.0167 LSB (at most 0.25). The array with its dummy ring is 169.7 x 215.6 um (36586 um^2).
+
+![the drawn capacitor array](doc/cdac_layout.png)
 
 ## Use
 
@@ -47,16 +64,16 @@ make sim                 # the whole converter at tt, 1.8 V, 27 C; CORNER=ss VDD
 make test                # unit tests, the controller's testbench, then signoff run and the pending list
 ```
 
-`make sim` runs the transistor-level converter with the controller co-simulated (ngspice d_cosim on Icarus) and prints the codes of the first three conversions for six inputs beside their ideal codes. A corner, supply or temperature outside the specification's range stops it with a message before anything runs.
+`make sim` draws and extracts the core if it is not built, then runs the transistor-level converter on the extracted core with the controller co-simulated (ngspice d_cosim on Icarus) and prints the codes of the first three conversions for six inputs beside their ideal codes. A corner, supply or temperature outside the specification's range stops it with a message before anything runs.
 
-Other targets: `make tables` (gm/ID, fT, delay and on-resistance tables of the kit's devices, and seeded mismatch tables of the preamplifier's and the latch's input pairs, in build/), `make size` (writes the sizes that follow from those tables into the cells, and into the noise bench's copy of the latch's input pair), `make cdac` (types out the unit array), `make review` (the design review's guard runs), `make ctrl-test` (the controller's Icarus testbench).
+Other targets: `make core` (draws the capacitor array with gdstk, then Magic DRC, C-only extraction into build/extracted, and netgen LVS through `signoff`; `make core-plot` redraws doc/cdac_layout.png), `make crossings` (each block's shortest bench at the crossings of the specification's ranges; names of benches as arguments: `python3 -m camber.crossings latch_tb`), `make tables` (gm/ID, fT, delay and on-resistance tables of the kit's devices, and seeded mismatch tables of the preamplifier's and the latch's input pairs, in build/), `make size` (writes the sizes that follow from those tables into the cells, and into the noise bench's copy of the latch's input pair), `make cdac` (types out the unit array), `make review` (the design review's guard runs), `make ctrl-test` (the controller's Icarus testbench).
 
 ## Ports
 
 | port | dir | description |
 |---|---|---|
 | vinp, vinn | in | input, ±1.2 V differential at 0.6 V common mode, from 50 ohm |
-| vrefp | in | 1.2 V reference; Vrefn is vss |
+| vrefp | in | 1.2 V reference; Vrefn is vss. It must be up before en rises: the reset, hold and driver gates swing to vrefp and have no drive under about 1 V |
 | ibias | in | 10 uA into the preamplifier's NMOS diode. The host must keep it on while en or busy is high; it may stop when both are low, and the pin is tied to vss inside while the converter sleeps |
 | clk | in | 16 MHz, one conversion every 16 cycles |
 | rst_n | in | asynchronous reset of the controller, active low; the host pulses it low with the clock running |
@@ -68,12 +85,11 @@ Other targets: `make tables` (gm/ID, fT, delay and on-resistance tables of the k
 
 ## Tools
 
-ngspice 45 with XSPICE d_cosim and its Icarus shim (ivlng.vpi), Icarus Verilog 13, Yosys with read_slang, Python 3 with NumPy, GNU make, and the sky130A PDK under `$PDK_ROOT`. The project's sign-off is `signoff`, a tool the project needs but does not contain: `make test` runs `signoff run signoff/camber-sar.toml`, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`. CI (`.ci/run`) installs what is missing, builds the controller for co-simulation and runs `make test`.
+ngspice 45 with XSPICE d_cosim and its Icarus shim (ivlng.vpi), Icarus Verilog 13, Yosys with read_slang, Magic, netgen and KLayout, Python 3 with NumPy and gdstk, GNU make, and the sky130A PDK under `$PDK_ROOT`. The project's sign-off is `signoff`, a tool the project needs but does not contain: `make test` runs `signoff run signoff/cdac.toml` and `signoff run signoff/camber-sar.toml`, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`. CI (`.ci/run`) installs what is missing, checks for every tool it calls, builds the controller for co-simulation and runs `make test`.
 
-The last CI run took 388 s of wall time on 8 cores: the spec check 330 s and the planted fault 55 s. Its slowest bench run was wake at ff_hot, 183 s from the first to the last file of its run folder, with the other benches running beside it.
+The CI run of commit ec1f194 took 28.9 minutes (1731 s) of wall time on 8 cores and 213.2 minutes (12685 s user, 108 s sys) of CPU time (user plus sys, `time bash .ci/run`). That is over the project's budget of 200 CPU minutes, which a 2-core machine of 120 minutes needs, by 13 minutes: the offset row's 250 mismatch samples take the largest share. Bringing the run back under 200 minutes is open.
 
 ## Documents
 
-- `docs/design-notes.md`: design failures met, with cause and fix
-- `docs/review.md`: the design review's findings with their guard runs and figures
-- `doc/design_review.rst`: the review's cases, severities and fixes
+- `doc/design-notes.md`: the design failures we met, each with its cause, its fix and the run that showed it, and the table of the crossing runs
+- `doc/design_review.rst`: every case of the design reviews, with its severity, fix, covering run, figure and status

@@ -1,15 +1,26 @@
 # Design notes
 
-Each entry is a failure met while building the first cut, with its cause and the fix. Each figure names the bench and corner of the run that showed it; the runs were made with `python3 -m camber.run` or `signoff sim` on the schematic cells of their day.
+We keep here each failure we met while building the converter, with its cause and the fix. Each figure names the bench and corner of the run that showed it. Unless a note names a CI run, the runs were made with `python3 -m camber.run` or `signoff sim` on the cells of their day, on the schematic core before the core was drawn and on the extracted core after it.
 
 ## Comparator
 
-- **Standard-threshold PMOS pair.** With pfet_01v8 at the input the threshold is about 1.1 V in this bias, so the tail and the current sources sat in triode and the preamplifier's gain was 2.4 (preamplifier bench, tt, first cut). The pair is now pfet_01v8_lvt, and for its larger mismatch coefficient (10.9 mV um) the pair is 60/1.5 (90 um^2) instead of the plan's 10 um^2.
-- **Mirror ratios set by width.** A 16:1 tail mirror drawn as one wide device gave 10:1, because the kit's threshold depends on each device's width, and the sources starved the loads (preamplifier bench, tt). Every mirror is now built from repeated equal unit devices.
-- **Gain 4.0 at ff_hot with the plan's 1/5 load split (headroom bench).** The pair was near triode at x = 0.14 V and the diode's gm was too high. The diode loads now carry 1/8 of each branch with L = 2, which gives a gain of 5.4 at ff_hot (headroom bench) and still meets the headroom rule at ss_cold.
-- **Enable settling of 634 ns (preamplifier bench, tt).** About 2 pF of mirror gates hung on the 2.5 uA reference branch. Smaller units (NMOS 1/6, PMOS 4/1) brought it to 224 ns at tt (preamplifier bench). The reference branch adds 2.5 uA to the plan's 10 uA bias branch.
+- **Standard-threshold PMOS pair.** With pfet_01v8 at the input the threshold is about 1.1 V in this bias, so the tail and the current sources sat in triode and the preamplifier's gain was 2.4 (preamplifier bench, tt, first cut). We moved the pair to pfet_01v8_lvt, and for its larger mismatch coefficient (10.9 mV um) we drew the pair at 60/1.5 (90 um^2) rather than the 10 um^2 of the first budget.
+- **Mirror ratios set by width.** A 16:1 tail mirror drawn as one wide device gave 10:1, because the kit's threshold depends on each device's width, and the sources starved the loads (preamplifier bench, tt). We now build every mirror from repeated equal unit devices.
+- **Gain 4.0 at ff_hot with the loads carrying 1/5 of each branch (headroom bench).** The pair was near triode at x = 0.14 V and the diode's gm was too high. The diode loads now carry 1/8 of each branch with L = 2, which gives a gain of 5.4 at ff_hot (headroom bench) and still meets the headroom rule at ss_cold.
+- **Enable settling of 634 ns (preamplifier bench, tt).** About 2 pF of mirror gates hung on the 2.5 uA reference branch. Smaller units (NMOS 1/6, PMOS 4/1) brought it to 224 ns at tt (preamplifier bench). The reference branch added 2.5 uA to the 10 uA bias branch.
 - **Latch stuck on one decision.** The NOR set-reset latch loaded the two decision nodes unequally, depending on its held state. Two inverter stages now sit between the decision nodes and the latch, which also removed about 0.5 mV of input-referred hysteresis that one stage left (offset bench, tt, rising and falling ramps).
-- **Latch-only offset read at the wrong node.** Read at the latch's inputs, the trip point moved with the latch's own kickback. The offset bench now reads the ramp at its sources. The latch-only figure still carries about 3 mV of bench error: with no mismatch it reads -3.4 mV on a rising ramp and +3 mV on a falling one (offset bench, tt, seed 0), so the lone latch favours the opposite of its last decision. The preamplifier and latch together show no such memory within the 0.25 mV ramp step.
+- **Latch-only offset read at the wrong node.** Read at the latch's inputs, the trip point moved with the latch's own kickback. The offset bench now reads the ramp at its sources. The latch-only figure then still read -3.4 mV on a rising ramp and +3 mV on a falling one with no mismatch (offset bench, tt, seed 0); the next note found the cause.
+- **Latch memory that was the integrator's.** At ff_hot the lone latch tripped at -57 mV on a rising ramp and +50 mV on a falling one, and the offset row read -17.68 mV at 3 sigma (CI run of commit 02f086a). With ngspice's default trtol of 7 the 1 ns step ran over the latch's decision, which takes about 0.3 ns at ff_hot, and the trip moved with the last decision by up to 110 mV. The offset and latch benches now run with trtol=1 and reltol=1e-4, where a 1 ns step agrees with a 0.05 ns one within 0.05 mV, and the latch bench measures the memory of four copies on ramps of 0.05 mV an edge. The memory reads one ramp step, 0.05 mV, at all seven crossings (latch bench, `make crossings`).
+- **Latch tail as a switch at the new input level.** Once the preamplifier's output level fell to 0.36 to 0.51 V (F1), the minimum-length 4.5 um tail left the latch's pair at a gm/ID near 2 at ff_hot, so the current-factor mismatch over that overdrive took the lone latch's sigma to 9.9 mV, and the integrating nodes dipped to -0.75 V below vss at the clock's rise (a deck of the lone latch, ff_hot). The tail is now the pair's current source, 0.84/1 um for 16.1 uA at tt with its gate at vss, gm/ID 7 on each side. Over 21 paired samples at ff_hot (the lone-latch deck) tails for gm/ID 3, 7 and 9 gave 9.6, 6.9 and 6.5 mV, and 2.8, 5.8 and 8.0 ns for 3 mV at ss_cold. The dip is now -0.21 V at ff_hot and -0.12 V at ss_hot, and the latch resolves 3 mV in 5.88 ns at ss_cold (`make crossings`, latch bench).
+- **Preamplifier slow to recover from a large input.** With the loads at 1/16 of the branch, the static row read 5.71 LSB and the convert row 5.64 LSB at tt (CI run of commit 02f086a): codes near mid-scale came out 6 LSB off. A decision of +29 mV at x left the preamplifier's low output at 0.16 V, its sources in triode and its diode off; on the next input of -5.5 mV the low side rose with only about 1.7 uA into some 260 fF of pair drain, load gate and route, 5 mV a ns, and at the next edge its output still read +17 mV where it should have read -47 mV (a probed converter run at tt, -0.22 V in). A load share large enough to recover in time would cost the gain that F1 needs. The latch now shorts its inputs, the preamplifier's outputs, with a 1/0.15 um NMOS from its decision until its reset (section EQUALIZER of the latch), so each decision starts the preamplifier from balance. The same input now reads code 421, its ideal, and the static bench reads 0.3837 LSB at tt and 0.325 LSB at fs_hot on the extracted core (signoff sim, static). This changed the latch's topology; its review is in the design review, cases E1 to E6.
+- **Preamplifier collapsed during the array's transient.** With the equalizer opening at the clock's fall, the convert row read 0.868 LSB at tt and at ss_cold (signoff sim, convert): each input beside the quarter-scale and eighth-scale carries read the carry's lower code on the negative side and the upper one on the positive side. The controller switches the array at that same fall, so after the MSB step of 279 mV x swept down to -0.575 mV over some 12 ns, the preamplifier's low side collapsed to 0.067 V on the way, and at the next edge its output still read +180 mV (a probed converter run at tt, -0.618 V in). The latch's clock now passes a slow inverter after its gate (section CLOCK DELAY): it evaluates and resets 6.5 to 14.5 ns after the clock's edges, so the equalizer holds the preamplifier balanced while the array settles and the preamplifier keeps about a half period before the decision. The convert row reads 0.4216 LSB at tt, and 0.4216 LSB at ss_hot outside the row's corner (signoff sim, convert), every carry on its ideal side. The latch bench's clock-to-output time, which now holds the delay, is 8.6 ns at ff_hot to 19.9 ns at ss_cold, 11 ns or more before the controller samples cmp at the fall (latch bench, `python3 -m camber.run`). Its first cut put the delay ahead of the clock gate, and the disabled latch then drew 1.19 uA at tt with the clock running (latch bench, i_gated_na); the gate now comes first and it draws 2 nA at tt and 0.21 uA at ff_hot (latch bench), and the powerdown bench reads 0.52 uA at ff_hot (signoff sim, powerdown). The delay's review is in the design review, cases D1 to D5.
+- **Open: the latch's delay follows the supply, the array does not.** The review of the delay stepped the MSB on the extracted array through its drivers and found the next decision's threshold moved by -4.14 to -4.38 mV at x at fs, 1.98 V, -40 C (3.6 LSB) and by -2.2 mV at tt, 1.98 V, -40 C (Design review, case D1). The slow inverter's delay halves from 1.62 to 1.98 V, while the drivers, whose gates swing to vrefp, settle the array no faster, so the equalizer opens at 6.9 ns while x is still 13 mV away at 10.8 ns. A longer delay mends that case but leaves 3.45 ns before the controller samples at ss_cold. The fix we expect to take is an equalizer release that does not follow the supply (a delay from the ibias mirror, or an edge of its own); it is not built yet and the case stands in `signoff/pending`, with the delay node's excursion past the rails (case D3).
+
+- **Preamplifier pair out of saturation at fs_hot (the Design review, section Review of the first circuits, F1).** At fs, 1.62 V, 85 C and x = 0.14 V the headroom bench read a pair margin of -73 mV and a gain of 1.35, and the offset row read -16.0 mV at 3 sigma over 50 samples. The load diodes' Vgs there was 0.593 V against a pair Vsg of 0.571 V, so the pair's drains sat above x plus its threshold. We cut the loads' share of each branch from 1/8 to 1/16 and widened them to 12/1 um, so their Vgs at fs_hot stays under 0.42 V while the gain stays near 7 (load gm/ID 20.8 against the pair's 9.6). The headroom bench now reads a gain of at least 6.07 and a pair margin of 93 mV at fs_hot, and 7.07 and 156 mV at ff, 1.62 V, 85 C (signoff sim, headroom). The output level, which is the latch's input level, fell from 0.55 to 0.63 V to 0.36 to 0.51 V.
+- **Loads fed by a current difference.** A load carries the tail's half less its sources, so a ratio error between the PMOS and NMOS mirrors reaches it multiplied by the split. Twenty seeded runs of the 1/8 cell at tt read tails of 35.7 to 42.9 uA and load currents of 0.50 to 4.07 uA. The reference now takes 8.9 uA in four units and the PMOS units are 8/2 um, and the load current's sigma at tt is 0.24 uA on about 1.1 uA (preamplifier bench, 20 seeds).
+- **Gain 5.48 at fs_hot with short current sources.** With 1/6 um NMOS units and an 8/1 um load the sources sat near their Vdsat at x = 0.14 V, and at ff_hot the load carried 1.69 uA instead of 1.25 uA (headroom bench). The units are now 2/8 um.
+- **Tail 40.2 uA at ff, 1.98 V, 85 C with passives high** (`make crossings`, preamplifier bench), over the 40 uA budget, with eight bias units. The host's 10 uA now feeds nine, which sets the tail at 35.6 uA.
+- **Latch noise integration gain read too late.** The noise bench first read the latch's integration gain when the decision nodes' mean reached 0.1 V and got 0.63 at ss_hot, because the integrating nodes had by then run up to the tail and their difference had collapsed. It now takes the largest difference between the tail's turn-on and that point (2.97 at ss_hot). The latch terms are now counted at its input: input pair 0.607 mV, reset kT/C of the integrating nodes 0.493 mV, cross-coupled pairs with the decision nodes' reset 0.825 mV (a hand estimate, (2 + 8 gamma) kT/C), tail negligible (noise bench, ss_hot, before the latch was resized).
 
 ## Sampling switches and drivers
 
@@ -20,7 +31,43 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **Tracking bench drove the wrong bits.** Its converter copy took the MSB waveforms on the ports of bits 8 and 7 in the wrong order, so the n-side MSB never moved and the p-side bit 7 started the first frame at vrefp instead of vss, against the bench's own comment. The ports now follow the front end's order (the p-side MSB falls at edge 5, the n-side bit 7 rises at edge 6). After the fix the residual at the sampling edge reads 1.0e-6 LSB at ss_cold and 3.2e-6 LSB at ss_hot, and the held difference 0 LSB at both (signoff sim, track bench); before it the held difference read 0.00009 LSB.
 - **False overstress in the stress bench.** Trapezoidal integration rang on small floating nodes and showed 3.1 to 3.96 V spikes (ff_hot). The stress bench integrates with Gear.
 - **Discharge midpoint kicked over vdd by a faster on edge.** Once the benches drove the switches through the controller's own output buffer (an inv_4, not the bench's weaker stand-in), the falling on edge made onb rise in well under a nanosecond, and the discharge device's gate coupled the floating midpoint under the cascode from 1.66 V to 2.14 V while the gate was still boosted (stress bench, ff_hot). An nfet gate of about 5 fF (0.6/1 um) on the midpoint holds it at 1.61 V at worst. The switch gate now ramps in 33.4 ns at ss_cold (29.0 ns before) and the bootstrap's largest on-resistance rose from 175.3 to 175.9 ohm (switch bench, ss_cold).
-- **Device stress above 1.98 V at ff_hot (open).** With VDD at 1.98 V, any node that leaves the rails stresses a device whose gate sits on a rail. When the n-side MSB falls, the other bottom plates of that side are kicked about 0.16 V below vss, x dips to -0.12 V under the reset switches, and the -25 mV input of the 1.25 V test stands under the hold switch's gate at VDD. The stress bench read 2.13 V at worst with the bench's own phase buffers, 2.14 V with the controller's (the discharge-midpoint kick above), and reads 2.10 V with the midpoint cap (`make review`, ff_hot); the lowest x also moved, from -0.145 V to -0.124 V, with the midpoint cap, and the cause of that is not traced yet. It is listed as open in the review table and on the pending list.
+- **Device stress above 1.98 V at ff_hot (open after three attempts).** With VDD at 1.98 V, any node that leaves the rails stresses a device whose gate sits on a rail. x dips to -0.12 V under the reset switches when sp falls at the start of tracking, a bottom plate is kicked to -0.086 V under its driver when a neighbouring bit falls, and sp follows the -25 mV input of the 1.25 V test under the hold switch's gate. The stress bench read 2.104 V (top_reset), 2.093 V (drivers), 2.054 V (bootstrap) and 2.012 V (hold_sw), with the preamplifier now on x (ff_hot).
+  1. We drove the reset, hold and driver gates from two inverters on vrefp, so those gates swing to 1.2 V. top_reset fell to 1.994 V, the drivers to 2.003 V and hold_sw to 2.007 V; what remains there is the few-mV overshoot of the controller's vdd-level lines above the rail on the new inverters' inputs (stress bench, ff_hot). The reset switch is 6.5 um for 193 ohm at ss_cold with a 1.2 V gate, and the MSB driver's pull-down 2.5 um.
+  2. The bootstrap's worst devices are its feed pair, whose gate is on (at vdd) over the boost capacitor's bottom plate, which follows the input and dips 40 mV further at turn-on while the plate pair floats. A 12 x 12 um anchor in place of 8 x 8 um brought the bootstrap from 2.054 V to 2.023 V, and x's lowest value is -0.130 V (stress bench, ff_hot).
+  3. A PMOS cascode with its gate at vss under the feed's pull-up, and the feed's pull-down gate clamped to vdd less a threshold, left the feed pair under 1.98 V but raised the gate-discharge cascode to 2.087 V (stress bench, ff_hot, on a copy of the cell). We did not keep it.
+  The stress row stays open at 2.023 V. Meeting 1.98 V on every device would need the vdd-level controls to enter through thick-oxide devices and a bootstrap whose feed devices follow the boosted gate, not on. The review of the level-down change found the same overshoot on the inverters' inputs in a bench of its own, 2.03 to 2.05 V with 15 to 30 fF routes (Design review, section Review of the level-down gate drives).
+- **Hold switch leakage with its gate at vrefp.** Off, the lvt hold switch now sits at Vsg = 0 rather than reverse-biased, and leaks 3.77 uA at ff_hot with sp at -25 mV (the review's bench). Through the 50 ohm source and the bootstrap that is at most 0.41 mV, about 0.2 LSB and mostly a gain error. We kept it and list it here.
+- **MSB settling of 29.4 ns on the drawn core.** The extracted core puts 1.11 pF of wiring on bit 8 (the metal1 tracks and their vss shields), against the 154 fF we had estimated, and the 256-unit bit settled to 1/4 LSB in 29.4 ns at ss_cold against 25 ns (switch bench, extracted core). The driver rule now reads each MSB's wiring from the extracted netlist, which gives 2.5/20.5 um, and the bit settles in 17.9 ns at ss_cold (switch bench, extracted core).
+
+## Core layout
+
+- **Magic's capm.8 rule, 4400 errors on the first DRC run.** Magic grows a via2 cut by 0.04 um before it checks the cut's 0.1 um spacing to capm. We moved the via2 to 0.14 um from the capm; the plate extension is 0.405 um and the row pitch 3.75 um.
+- **xp and xn did not match on the first extractions.** Ct_p read 10.8 fF above Ct_n, and each n unit coupled 0.0123 fF to xp against 0.0088 fF from each p unit to xn. The n tracks sat at the plate edge under the x strap where it crosses the column gap, and the p rows at both array edges faced the ring's vss strap while inner straps faced other x straps. Metal2 vss strips, metal2 shields between rows and metal4 guard lines brought the cross coupling to about 0.0001 fF a unit.
+- **MSB weights 0.044 LSB apart between the sides.** The xp metal5 spine was one row longer than xn's, 1.8 fF. With equal spine tops the weights row fell from 0.027 to 0.0118 LSB, and slots and spine order that alternate sides column by column then equalised the bottom-net wiring of p and n (weights bench, tt).
+- **Weights deck read 8.6e-5 LSB on an ideal array.** `set var = "$&vec"` keeps six digits; the results now stay as vectors.
+
+## Crossings
+
+Each block's shortest bench ran once, outside CI, at the crossings of the specification's ranges that the five corners do not reach: `make crossings` (`python3 -m camber.crossings switch_tb headroom` and `python3 -m camber.crossings latch_tb preamp_tb`, on the cells of the commit that added the latch's equalizer, with the extracted core). Passives high is the slow end (resistance and capacitance high). Every figure is within its block budget of the architecture (the column heads), so no crossing became a row of its own; fs_hot, the crossing that the first corners missed, is a locked corner. These benches take one block at a time: the review of the latch's delay swept the comparator with the drawn array over five processes, both supply ends and both temperature ends, and found the MSB-step case of the Comparator notes at 1.98 V and -40 C, which stands in `signoff/pending`.
+
+| crossing | process, supply, temperature, passives | bootstrap Ron max, ohm (<= 500) | reset Ron, ohm (<= 400) | reset leak, nA (<= 0.5) | hold tau, ns (<= 3) | MSB settle, ns (<= 25) | latch 3 mV, ns (<= 25) | preamp gain (>= 5) | tail, uA (<= 40) | off, uA (<= 0.2) | enable settle, ns (<= 800) | headroom gain min (>= 5) | margin min, mV (>= 0) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | ss, 1.62 V, -40 C, high | 175.9 | 192.8 | 0.0006003 | 1.394 | 17.89 | 5.878 | 12.74 | 34.64 | 3.345e-05 | 601.5 | 10.27 | 228.1 |
+| sf_cold | sf, 1.62 V, -40 C, typical | 148.5 | 144.8 | 0.0006014 | 1.215 | 20.86 | 5.388 | 13.2 | 34.58 | 3.272e-05 | 595.5 | 10.47 | 184.7 |
+| ff_hot_low | ff, 1.62 V, 85 C, low | 208.7 | 215.8 | 0.01233 | 0.8744 | 11.78 | 3.788 | 7.729 | 35.32 | 0.0001261 | 590.5 | 7.069 | 156.3 |
+| fs_hot | fs, 1.62 V, 85 C, high | 252.8 | 245.5 | 0.006882 | 1.313 | 19.37 | 4.37 | 7.561 | 35.34 | 0.0001059 | 602.5 | 6.065 | 93.37 |
+| ss_cold_high | ss, 1.98 V, -40 C, high | 148.9 | 192.8 | 0.0006002 | 1.394 | 17.75 | 2.849 | 9.501 | 35.28 | 4.283e-05 | 570.3 | 8.416 | 353.1 |
+| ff_hot_slow_passives | ff, 1.98 V, 85 C, high | 177.3 | 215.8 | 0.01233 | 1.307 | 14.71 | 2.371 | 6.982 | 35.74 | 0.0001414 | 578.3 | 6.587 | 165.1 |
+| ss_cold_fast_passives | ss, 1.62 V, -40 C, low | 177.9 | 192.8 | 0.0006003 | 0.9326 | 14.56 | 5.878 | 12.74 | 34.64 | 3.345e-05 | 601.5 | 10.27 | 228.1 |
+
+An earlier crossing run found the preamplifier's tail at 40.2 uA at ff, 1.98 V, 85 C with passives high; it is mended above (Comparator).
+
+## Benches
+
+- **Offset bench over the CPU budget.** At trtol=1 and reltol=1e-4, with three ramps of 72 edges in all and a lone latch beside the comparator, one sample took 62 s of CPU at ff_hot, and the row's 250 samples would have taken some 230 CPU minutes of a CI run that must stay under 200 (a CI run on a clean clone, stopped). The bench now finds the rising trip with a coarse ramp of 12 edges of 4 mV and a fine one of 0.25 mV, and leaves the latch's memory to the latch bench and the lone latch's offset out: with an 18-edge fine ramp, 16.5 s a sample at ff_hot and the same trip within the 0.25 mV step on the sample we compared (-1.125 against -1.1875 mV, seed 3, `python3 -m camber.run`).
+- **Offset trips read before the latch evaluated.** With the latch's clock delay, the coarse ramp moves up to 1 mV between a clock edge and the evaluation, so a trip read at the edge lay above the fine ramp's range, and 8 of 250 samples printed no offset (a CI run on a clean clone, stopped). The bench now reads the ramp where the latch's resetb falls; 11 of 250 samples still found no trip (CI run of commit 290ac91), because the fine ramp started 4.25 mV under a trip read on a ramp that moves while x follows it through 300 ohm and 9.5 pF. The fine ramp now runs 26 edges from 6 mV under the coarse trip's edge, and the six failed samples we reran all found their trip (`python3 -m camber.run`, seeds 4, 9 and 12 at ss_hot, 16 and 20 at ff_hot, 33 at fs_hot).
+- **Wake phase check too loose.** The wake bench first required busy to lag en by 1.5 clocks, which the best phase also passes. busy rises three falling edges after en at the worst phase, so the check now asks for 2.5 clocks (wake bench, tt, 187 ns).
+- **ngspice noise vector names.** ngspice names each device's noise vector with dots (`inoise_total.m.xmltail...`), and in `.control` `@m.xpre.$device.m...` does not substitute the variable while `@m.xpre.{$device}.m...` does.
 
 ## Controller and co-simulation
 
@@ -35,6 +82,6 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 - **Tables at the wrong drive for switches.** The gm/ID tables are taken in saturation, which says nothing of a switch's on-resistance. `make tables` also sweeps each device at 10 mV across the channel, and `make size` takes the switch and driver widths from that on-resistance table at ss_cold.
 - **Driver settling after sizing.** `make size` halved the MSB driver from the hand-chosen 4/20 um to 1/13.5 um. The 256-unit bit now settles to 1/4 LSB in 19.1 ns at ss_cold against 25 ns (switch bench), and the overshoot it gave the other bottom plates fell, which lowered the drivers' worst stress from 2.16 V to 2.09 V (stress bench, ff_hot, before and after `make size`).
-- **Pair mismatch from an area law.** `make size` first took the pair's width from one Pelgrom coefficient (10.9 mV um), which promised 1.15 mV of threshold sigma for 60/1.5 um. Seeded samples of the kit disagree: 1.65 mV over 48 seeds (1.92 mV over 24 seeds of a separate deck), because the kit's mismatch does not follow one area law over width and length. `make tables` now draws a mismatch table of pfet_01v8_lvt pairs over 48 seeds, and `make size` takes the narrowest pair under 1.73 mV, which leaves 1 mV rss of the plan's 2 mV for the loads and sources. It is still 60/1.5 um. The offset bench reads a preamplifier-only sigma of 1.5 mV over the 50 samples of the CI run.
+- **Pair mismatch from an area law.** `make size` first took the pair's width from one Pelgrom coefficient (10.9 mV um), which promised 1.15 mV of threshold sigma for 60/1.5 um. Seeded samples of the kit disagree: 1.65 mV over 48 seeds (1.92 mV over 24 seeds of a separate deck), because the kit's mismatch does not follow one area law over width and length. `make tables` now draws a mismatch table of pfet_01v8_lvt pairs over 48 seeds, and `make size` takes the narrowest pair under 1.73 mV, which leaves 1 mV rss of the preamplifier's 2 mV budget for the loads and sources. It is still 60/1.5 um. The offset bench reads a preamplifier-only sigma of 1.5 mV over the 50 samples of the CI run.
 - **Load width from the wrong table.** The load rule read the pair's gm/ID from the 1 um table, not the pair's own 1.5 um one, and set a gain of 8. It gave 1.5 um loads, and the headroom bench at ff_hot then read a gain of 5.15 and a pair margin of 47 mV at x = 0.14 V. The rule now uses the 1.5 um table, and it takes the widest load that still gives a gain of 7 at tt, because the load's width also sets the pair's drain headroom. That gives 2 um again (gain 5.41 and 74 mV margin at ff_hot, headroom bench).
 - **Latch pair from an area law, and a hand copy in the noise bench.** The latch's input pair and tail were chosen by hand, the pair as 5/1 um from an area law, and the noise bench carried its own copy of those four sizes, which nothing kept in step. `make tables` now draws a second mismatch table, of pfet_01v8_lvt pairs at l = 1 um over the same 48 seeds, and `make size` sizes the latch: the narrowest pair from which every wider one stays under 7 mV (4/1 um, 6.06 mV; the table is not monotonic, 3 um reads 9.64 mV and 6 um 6.65 mV), and a tail whose drop at ss_cold is a tenth of the pair's overdrive (4.5 um, from 4). The preamplifier's pair is chosen by the same rule and stays 60/1.5 um. `make size` also writes the noise bench's copy, and a unit test fails when the copy and the cell differ. After the change the latch bench at ss_cold resolves 3 mV in 2.11 ns (2.02 ns before), the offset bench at tt reads a latch-only sigma of 5.69 mV and a total of -5.12 to +5.12 mV at 3 sigma over 50 samples (signoff sim before the CI run; the clean-clone CI run of the tracking-bench commit read the same: 5.70 mV latch-only, -5.12 to +5.12 mV total, 0.212 mV noise, 0.38 LSB), the noise bench at ss_hot 0.212 mV, and the static bench at tt is unchanged at 0.38 LSB.
