@@ -19,10 +19,14 @@ Rclock clock_source clk 50
 .include $ROOT/spice/ctrl_io.spice
 
 * COMPARATOR
-* each transient sets the ramps anew; the first two edges hold the start
+* The input is a successive approximation of the trip: from the third edge on, each decision moves acc by
+* a step against it, 16 mV halving each edge, as the converter's own search does. acc moves in a window
+* 25 to 32 ns after the rising edge: after the latch's decision, which its clock delay puts up to 24 ns
+* late at ss_cold near the trip, and before its reset, which the same delay holds past the fall. The
+* input then settles through 300 ohm into 9.5 pF (2.9 ns) for 30 ns before the next edge.
 Vcm cm 0 {common}
-Vramp ramp cm PWL(0 0 175n 0)
-Vshift sp ramp 0
+Eshift search cm acc 0 1
+Vshift sp search 0
 Rp sp xp 300
 Rn cm xn 300
 Cp xp 0 9.5p
@@ -31,6 +35,16 @@ Xpre xp xn outp outn ibias en vdd 0 preamp
 Xlatch outp outn clk en cmpp cmpn vdd 0 latch
 Xloadp cmpp cmpp_b vdd 0 ctrl_receiver
 Xloadn cmpn cmpn_b vdd 0 ctrl_receiver
+
+* SEARCH
+* 11 steps of 16 mV to 16/1024 mV reach +-32 mV; the window's area is 7 ns (6 ns flat, 1 ns edges).
+* A decision of 1 (cmpp high) means the input is above the trip, so acc moves down.
+.param step_first=16m search_start=200n search_steps=11 window_area=7n
+Vwindow window 0 PULSE(0 1 {search_start} 1n 1n 6n 62.5n)
+Bsearch 0 acc I = {1p / window_area} * v(window) * (time < {search_start + search_steps * 62.5n} ? 1 : 0)
++ * {step_first} * pow(0.5, max(0, floor((time - {search_start}) / 62.5n))) * (v(cmpp) > {vdd / 2} ? -1 : 1)
+Cacc acc 0 1p
+Racc acc 0 1e15
 
 .control
 * PREAMPLIFIER ALONE
@@ -47,47 +61,14 @@ set gain_text = "$&gain"
 destroy all
 delete all
 
-* TRIP POINTS
-* Two rising ramps: a coarse one of 12 edges of 4 mV, then 26 edges of 0.25 mV from 1.5 coarse steps
-* below the coarse trip's edge, as the coarse ramp moves while the latch's delay runs. A trip is the first edge that decides 1, and lies between the input where the
-* latch evaluated at that edge and the one before it. The ramp is read at its source. Values pass
-* between transients as variables, since each transient starts a plot of its own. The latch's memory is
-* measured by the latch bench.
-set period = 62.5e-9
-set first_edge = 50e-9
-set ramp_start = 175e-9
-set comparator_from = -24e-3
-set comparator_step = 4e-3
-set edges = 12
-foreach pass 1 2
-  let comparator_to = $comparator_from + $edges * $comparator_step
-  let ramp_end = $ramp_start + $edges * $period
-  let t_stop = ramp_end + 20e-9
-  alter @vramp[pwl] = [ 0 $comparator_from $ramp_start $comparator_from $&ramp_end $&comparator_to ]
-  save v(ramp) v(cm) v(cmpp) v(xlatch.resetb)
-  tran 1n $&t_stop
-  let half = supply / 2
-  let vid = v(ramp) - v(cm)
-  meas tran trip when v(cmpp)=half rise=1 from=60n
-  let trip_edge = $first_edge + $period * floor((trip - $first_edge) / $period)
-  * read where the latch evaluated, which its clock delay puts up to 15 ns after the edge
-  meas tran trip_evaluation when v(xlatch.resetb)=half fall=1 from=$&trip_edge
-  meas tran vid_edge find vid at=$&trip_evaluation
-  * half a step back, towards the ramp's start
-  let comparator_trip = vid_edge - $comparator_step / 2
-  if $pass = 1
-    * 26 edges of a sixteenth of the coarse step, from 1.5 coarse steps below the coarse trip's edge
-    let next_from = vid_edge - 1.5 * $comparator_step
-    set comparator_from = "$&next_from"
-    let next_step = $comparator_step / 16
-    set comparator_step = "$&next_step"
-    set edges = 26
-  end
-  if $pass = 2
-    set vos_rise = "$&comparator_trip"
-  end
-  destroy all
-end
+* TRIP POINT
+* acc after the last step lies within that step, 0.016 mV, of the trip; the run ends after the last window
+let t_stop = 200e-9 + 10 * 62.5e-9 + 10e-9
+save v(acc) v(cmpp)
+tran 1n $&t_stop
+meas tran vos_rise find v(acc) at=$&t_stop
+set vos_rise = "$&vos_rise"
+destroy all
 
 let vos_mv = 1000 * $vos_rise
 let vos_pre_mv = $vos_pre_text
