@@ -13,7 +13,7 @@ cases by hand; the later ones ran benches of their own.
 "Covered by" names the run that guards the case: a row of the project's own
 configuration (``signoff/camber-sar.toml``) or of the specification runs in CI;
 a bench outside CI says so. Figures are those of the CI run of commit
-ec1f194 (``.ci/run`` on a clean clone, 2026-12-25) unless the column names
+7d5c2fa (``.ci/run`` on a clean clone, 2026-12-25) unless the column names
 another run. Status is one of: met (the guard runs and holds), open (the guard
 runs and misses; the case stands in ``signoff/pending``), pending (the guard is
 not built yet and stands in ``signoff/pending``), or kept (the case holds by
@@ -66,7 +66,7 @@ construction, with no figure to judge).
        most 9 mV over a gain of at least 5.
      - row offset at five corners, 50 samples; the bench prints the
        preamplifier's own offset and gain beside the total
-     - -4.55 to 4.84 mV over the five corners
+     - -4.59 to 4.82 mV over the five corners
      - met
    * - R5
      - en falling mid-frame stopped the comparator at once, while the
@@ -128,7 +128,7 @@ construction, with no figure to judge).
        35.6 uA.
      - rows headroom_gain, headroom_margin and offset at fs_hot; ``make
        crossings`` (outside CI) at ff and fs, 1.62 V, 85 C
-     - gain 6.07, margin 93.4 mV, offset -4.47 to 4.81 mV at fs_hot
+     - gain 6.07, margin 93.4 mV, offset -4.49 to 4.74 mV at fs_hot
      - met
    * - F2
      - Most nets carried no estimated wire load.

@@ -16,7 +16,7 @@ camber-sar is a 10-bit, 1 MS/s fully differential SAR ADC hard IP on SKY130 (sky
 
 The table holds the specification's rows as `signoff run signoff/camber-sar.toml` judges them. The static and convert rows, and every bench that simulates the whole converter, are judged on the drawn and extracted core (`make core`: the capacitor array with its wiring capacitance); the other blocks are simulated from their SPICE netlists with estimated wire loads. Rows without a figure are not built yet and stand in `signoff/pending`, as does the stress row that misses.
 
-Figures of the CI run of commit ec1f194 on a clean clone (2026-12-25, `.ci/run`, 8 cores), copied from its `spec/table.md`:
+Figures of the CI run of commit 7d5c2fa on a clean clone (2026-12-25, `.ci/run`, 8 cores), copied from its `spec/table.md`:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -26,7 +26,7 @@ Figures of the CI run of commit ec1f194 on a clean clone (2026-12-25, `.ci/run`,
 | three mid-scale codes with Vrefp through 200 ohm against 10 ohm, no buffer | at most 1 | 0 | LSB | ss_hot | 0 | 0 | met on the schematic |
 | analog supply plus reference power at 1 MS/s | at most 300 | 125.05 | uW | tt | 125.05 | 125.05 | met on the schematic |
 | comparator input-referred noise: preamplifier .noise plus latch noise over preamplifier gain | at most 0.6 | 0.1837 | mV | ss_hot | 0.1837 | 0.1837 | met on the schematic |
-| comparator offset, mean plus and minus three sigma over fixed-seed mismatch, no trim | at least -12, at most 12 | 4.8389 | mV | tt, 3sigma of 50 samples | -4.5457 | 4.8389 | met on the schematic |
+| comparator offset, mean plus and minus three sigma over fixed-seed mismatch, no trim | at least -12, at most 12 | 4.8196 | mV | tt, 3sigma of 50 samples | -4.5883 | 4.8196 | met on the schematic |
 | model SNDR near 490 kHz with capacitor mismatch, kT/C, switch resistance, comparator noise and offset, reference settling | at least 55 |  | dB |  |  |  | not measured |
 | noise-free model codes against the transistors on the six DC inputs | at most 1 |  | LSB |  |  |  | not measured |
 | failed cases of the controller's cocotb bench and Icarus reset test | at most 0 |  |  |  |  |  | not measured |
@@ -87,7 +87,7 @@ Other targets: `make core` (draws the capacitor array with gdstk, then Magic DRC
 
 ngspice 45 with XSPICE d_cosim and its Icarus shim (ivlng.vpi), Icarus Verilog 13, Yosys with read_slang, Magic, netgen and KLayout, Python 3 with NumPy and gdstk, GNU make, and the sky130A PDK under `$PDK_ROOT`. The project's sign-off is `signoff`, a tool the project needs but does not contain: `make test` runs `signoff run signoff/cdac.toml` and `signoff run signoff/camber-sar.toml`, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`. CI (`.ci/run`) installs what is missing, checks for every tool it calls, builds the controller for co-simulation and runs `make test`.
 
-The CI run of commit ec1f194 took 28.9 minutes (1731 s) of wall time on 8 cores and 213.2 minutes (12685 s user, 108 s sys) of CPU time (user plus sys, `time bash .ci/run`). That is over the project's budget of 200 CPU minutes, which a 2-core machine of 120 minutes needs, by 13 minutes: the offset row's 250 mismatch samples take the largest share. Bringing the run back under 200 minutes is open.
+The CI run of commit 7d5c2fa took 19.7 minutes (1180 s) of wall time on 8 cores and 142.5 minutes (8450 s user, 103 s sys) of CPU time (user plus sys, `time bash .ci/run`), within the project's budget of 200 CPU minutes, which a 2-core machine of 120 minutes needs. The run before it, of commit ec1f194, took 213.2 CPU minutes; the offset bench's search, which replaced its two ramps, brought it under the budget.
 
 ## Documents
 
