@@ -5,12 +5,15 @@ CORNER ?= tt
 VDD ?=
 TEMP ?=
 
-.PHONY: all cosim tables size cdac stress-deck sim test unit review crossings clean
+.PHONY: all cosim tables size cdac stress-deck sim test unit review crossings datasheet clean
 
 all: cosim
 
 include rtl/Makefile.inc
 include layout/Makefile.inc
+include model/Makefile.inc
+include tests/logic/Makefile.inc
+include flow/Makefile.inc
 
 cosim: ctrl-cosim
 
@@ -36,7 +39,7 @@ sim: cosim core
 
 # CHECKS
 unit:
-	$(PYTHON) -m unittest discover -s tests -t . -p 'test_*.py'
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # the drawn core's GDS is built here; signoff extracts it for every bench
 test: cosim unit ctrl-test $(CORE_GDS)
@@ -47,6 +50,12 @@ test: cosim unit ctrl-test $(CORE_GDS)
 # DESIGN-REVIEW GUARDS, rows of the sign-off configuration; figures in the design review table
 review: cosim
 	$(PYTHON) -m camber.review
+
+# DATASHEET from the figures of the last signoff run in build/signoff, which DATASHEET_RUN names
+DATASHEET_RUN ?= signoff run in build/signoff of commit $(shell git rev-parse --short HEAD 2>/dev/null)
+DATASHEET_OUT ?= doc/datasheet.md
+datasheet:
+	$(PYTHON) -m camber.datasheet --run "$(DATASHEET_RUN)" --out $(DATASHEET_OUT)
 
 clean:
 	rm -rf build spec

@@ -4,8 +4,11 @@ import sys
 
 import numpy as np
 
+from model.records import COMMON
+
 from .converter import bench_folder, convert_many
 from .corners import from_environment
+from .model_bench import BlockRunError, fit
 
 INPUTS = (-1.1, -0.66, -0.22, 0.22, 0.66, 1.1)  # V differential
 LSB = 2.4 / 1024  # the row's unit, 2.34 mV
@@ -57,8 +60,9 @@ def input_name(vd):
     return f"{'m' if vd < 0 else 'p'}{text}mv"
 
 
-def measure(bench, inputs, frame=FRAME):
-    """Run the inputs at the sign-off corner, print each code and the fit; the exit code of the bench."""
+def measure(bench, inputs, frame=FRAME, agree=False):
+    """Run the inputs at the sign-off corner, print each code and the fit, and with agree the noise-free model's
+    codes fitted at the same corner; the exit code of the bench."""
     corner = from_environment()
     if corner is None:
         return 2
@@ -78,11 +82,25 @@ def measure(bench, inputs, frame=FRAME):
     print(f"gain_lsb_per_code = {slope / LSB:.5f}")
     print(f"offset_mv = {round((offset + slope * 511.5) * 1e3, 3) + 0.0:.3f}")
     print(f"err_lsb = {err:.4f}")
+    return agreement(corner, bench_folder(corner, bench) / "model", inputs, codes) if agree else 0
+
+
+def agreement(corner, folder, inputs, codes):
+    """Noise-free model codes of the inputs, fitted from block runs at the corner, against the transistors' codes."""
+    try:
+        converters, _ = fit(corner, folder, with_noise=False, references=(10.0,))
+    except (BlockRunError, ValueError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 1
+    model_codes = [converters[10.0].convert(COMMON + vd / 2, COMMON - vd / 2) for vd in inputs]
+    for vd, code in zip(inputs, model_codes):
+        print(f"model_code_{input_name(vd)} = {code}")
+    print(f"model_diff_lsb = {max(abs(m - c) for m, c in zip(model_codes, codes))}")
     return 0
 
 
 def main():
-    return measure("static", INPUTS)
+    return measure("static", INPUTS, agree=True)
 
 
 if __name__ == "__main__":

@@ -47,9 +47,11 @@ construction, with no figure to judge).
      - The SNDR tone at bin 2007 of 8192 lay at 245 kHz, not near 490 kHz.
      - medium
      - Bin 4013 of 8192 (489.9 kHz).
-     - row sndr of the model (not built yet)
-     - none
-     - pending
+     - row sndr of the model, which prints fin_khz beside sndr_db; the
+       measurement code refuses an even bin or a tone more than 1 % from
+       490 kHz, and pytest cases hold both
+     - fin_khz 489.87 at every corner
+     - met
    * - R3
      - Tracking returned through a 2 kOhm reset switch, about five time
        constants in the window: 2 to 3 LSB unsampled at ss with cap high.
@@ -113,10 +115,11 @@ construction, with no figure to judge).
      - medium
      - code is loaded only at an edge 15 that also asserts done, and is held
        through sleep.
-     - the controller's Icarus testbench in ``make test``; the cocotb bench of
-       the logic row is not built yet
-     - testbench passes
-     - pending
+     - the controller's Icarus testbench in ``make test``; the logic row's
+       cocotb case ``code_held_through_sleep`` (code held through 40 cycles of
+       sleep after an aborted frame of another input)
+     - 0 failures (logic bench, ``signoff sim``)
+     - met
    * - F1
      - At fs, 1.62 V, 85 C and x = 0.14 V the preamplifier's pair left
        saturation (margin -73 mV, gain 1.35) and the offset row read -16.0 mV

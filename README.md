@@ -68,6 +68,19 @@ make test                # unit tests, the controller's testbench, then signoff 
 
 Other targets: `make core` (draws the capacitor array with gdstk, then Magic DRC, C-only extraction into build/extracted, and netgen LVS through `signoff`; `make core-plot` redraws doc/cdac_layout.png), `make crossings` (each block's shortest bench at the crossings of the specification's ranges; names of benches as arguments: `python3 -m camber.crossings latch_tb`), `make tables` (gm/ID, fT, delay and on-resistance tables of the kit's devices, and seeded mismatch tables of the preamplifier's and the latch's input pairs, in build/), `make size` (writes the sizes that follow from those tables into the cells, and into the noise bench's copy of the latch's input pair), `make cdac` (types out the unit array), `make review` (the design review's guard runs), `make ctrl-test` (the controller's Icarus testbench).
 
+The model and the controller have targets of their own:
+
+```
+make model               # fit the model at one corner (CORNER=, as make sim) and print each parameter beside its block run
+make sndr                # 8192-point model record at 489.9 kHz: SNDR, SFDR, ENOB and doc/spectrum.png
+make inl                 # model ramp record: INL, DNL and doc/inl.png
+make logic               # the controller through the stock OpenROAD flow on sky130hd at 16 MHz, into build/flow
+make logic-test          # the controller's cocotb cases around the model and its Icarus reset test
+make datasheet           # doc/datasheet.md from the figures of the last signoff run in build/signoff
+```
+
+`make logic` runs the flow with the Liberty corners ss at 1.60 V and -40 C and ff at 1.95 V and -40 C and a 5 % derate. OpenSTA then reads the routed design with its extracted parasitics at both corners, Magic checks the final GDS with the kit's deck, and power is reported at the typical corner. `make logic-plot` redraws doc/controller_layout.png. The flow's own `lvs` target is not run: KLayout stops reading the platform's CDL at macro_sparecell, where it takes the '/' before the cell name in its calls for a seventh pin of conb_1. The routed controller therefore has no LVS. `make datasheet DATASHEET_RUN="..."` names the run that the figures come from.
+
 ## Ports
 
 | port | dir | description |
@@ -77,7 +90,7 @@ Other targets: `make core` (draws the capacitor array with gdstk, then Magic DRC
 | ibias | in | 10 uA into the preamplifier's NMOS diode. The host must keep it on while en or busy is high; it may stop when both are low, and the pin is tied to vss inside while the converter sleeps |
 | clk | in | 16 MHz, one conversion every 16 cycles |
 | rst_n | in | asynchronous reset of the controller, active low; the host pulses it low with the clock running |
-| en | in | enable; a conversion frame in which en falls ends without done |
+| en | in | enable; a conversion frame in which en falls ends without done. It must be driven: the analog blocks' enable is en or busy, unknown while en floats |
 | code[9:0] | out | offset binary, 1023 at positive full scale; loaded only with done and held through sleep |
 | done | out | high for one clock cycle when code holds a new conversion |
 | busy | out | high from the synchronised en until the end of the last frame |
@@ -85,7 +98,7 @@ Other targets: `make core` (draws the capacitor array with gdstk, then Magic DRC
 
 ## Tools
 
-ngspice 45 with XSPICE d_cosim and its Icarus shim (ivlng.vpi), Icarus Verilog 13, Yosys with read_slang, Magic, netgen and KLayout, Python 3 with NumPy and gdstk, GNU make, and the sky130A PDK under `$PDK_ROOT`. The project's sign-off is `signoff`, a tool the project needs but does not contain: `make test` runs `signoff run signoff/cdac.toml` and `signoff run signoff/camber-sar.toml`, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`. CI (`.ci/run`) installs what is missing, checks for every tool it calls, builds the controller for co-simulation and runs `make test`.
+ngspice 45 with XSPICE d_cosim and its Icarus shim (ivlng.vpi), Icarus Verilog 13, Yosys with read_slang, Magic, netgen and KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` (sky130hd), Python 3 with NumPy, gdstk, matplotlib, pytest and cocotb 2.1, GNU make, and the sky130A PDK under `$PDK_ROOT`. The project's sign-off is `signoff`, a tool the project needs but does not contain: `make test` runs `signoff run signoff/cdac.toml` and `signoff run signoff/camber-sar.toml`, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`. CI (`.ci/run`) installs what is missing, checks for every tool it calls, builds the controller for co-simulation and runs `make test`.
 
 The CI run of commit 7d5c2fa took 19.7 minutes (1180 s) of wall time on 8 cores and 142.5 minutes (8450 s user, 103 s sys) of CPU time (user plus sys, `time bash .ci/run`), within the project's budget of 200 CPU minutes, which a 2-core machine of 120 minutes needs. The run before it, of commit ec1f194, took 213.2 CPU minutes; the offset bench's search, which replaced its two ramps, brought it under the budget.
 

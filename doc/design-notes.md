@@ -79,6 +79,21 @@ An earlier crossing run found the preamplifier's tail at 40.2 uA at ff, 1.98 V, 
 
 - **Power-down current 2.37 uA at ff_hot against 2 uA.** The controller's 22 output buffers and 4 input receivers were minimum-length inverters, and at ff_hot each leaked about 100 nA with en low (a leakage deck of one buffer at ff_hot). At 0.18 um the same inverter leaks 1.2 nA, and the powerdown bench reads 0.54 uA at ff_hot (signoff sim, powerdown bench). Wake at ss_cold and the static bench at ss_cold are unchanged.
 
+- **An undriven en leaves the analog enable unknown.** The controller's reset test holds rst_n low and releases it with en and cmp each at 0, at 1 and undriven. With en undriven, aon (en or busy, which enables the preamplifier and the latch) is unknown at every check, while the other eight outputs are known (logic bench, `signoff sim`, 3 of 9 reset cases). The enable is combinational on purpose (design review, case R5), and no logic can make an undriven input known, so the host must drive en. The three cases stay in as listed misses, which the logic bench prints beside its failures.
+- **The cocotb runner lost the bench's path.** The first logic run found no test module, because cocotb's runner builds the simulator's Python path from the caller's, over any path the bench passes it. The logic bench now puts the project and its case folder on its own path before it calls the runner. The eight cocotb cases pass, and the planted logic fault fails all eight (logic bench on a patched copy, 11 failures with the three reset cases).
+- **Controller flow: a bound on en that cut aon's path.** The first routed controller read -16.23 ns of setup slack on en to aon: the 10 ns bound on the asynchronous inputs also covered aon, from which OpenSTA takes aon's 25 ns output delay. en and rst_n are now bounded to the registers only, and en to aon at 35 ns.
+- **Controller flow: hold buffers from the setup uncertainty.** The 0.25 ns clock uncertainty also applied to hold and gave 51 hold buffers, 16 % of the area. Hold now has 0.05 ns, and the flow adds no hold buffer (setup slack 1.797 ns at the slow corner, hold 0.136 ns at the fast one, `make logic`).
+- **Controller flow: DRC errors in four cells' GDS.** Magic found 28 licon.8a errors in the routed controller, two in each clkdlybuf4s15_1. Magic on every cell of the platform's and the kit's GDS found four cells that break licon.8a only in the platform's copy (a2111oi_0, buf_16, clkdlybuf4s15_1, clkdlybuf4s18_1). The flow does not use them, and Magic finds no error in the final GDS.
+
+## Model
+
+- **The array parse refused the extraction's substrate tie.** The extracted array holds a 1 mohm resistor from its untied substrate to ground and 1e15 ohm ties of floating nets, and the first fit at tt stopped on an unknown element. Resistors of 1 ohm or less now join their nets, those of 1 Gohm or more are left open, and any other refuses the netlist.
+- **A planted slip crashed the model bench instead of moving its figure.** The drivers' run took each step's final value 61 ns after its edge. With the MSB's pull-down typed at a tenth of its width, the plate was still 0.149 V off there at tt, so the check of the array's steps against the drivers' run stopped the bench, which a fault run does not count as caught. The share of a step still to come is now measured against the rail, and steps are compared only where they and every earlier one have settled to 1e-3. The slip reads 17.22 dB at ss_hot (model bench on a patched copy, `signoff sim`).
+- **The ramp's INL read the noise.** With 32 samples a code the histogram gave 0.31 LSB at tt, where the noise-free transitions of the same mismatch draw give 0.10 LSB. The ramp now has 128 samples a code and reads 0.19 LSB (`make inl`, tt).
+- **Bits 3 to 1 settle slowly at ss_cold.** At the end of the low half bits 3, 2 and 1 have 2.0, 7.1 and 2.3 % of their step still to go (the model's drivers run at ss_cold, 10 ohm). Bit 2's plate rises almost linearly through its minimum-width pull-up. That is some 0.3 LSB at x, and it gives the model's INL of 0.42 LSB and DNL of 0.37 LSB there. It misses no row. The model reads x at the end of the low half and gives no credit for the latch's clock delay, so its settling is pessimistic.
+- **The comparator's trip does not move with its common mode.** The trip searched at 0.14, 0.24, 0.34 and 0.44 V reads the same value within one 16 uV search step (-0.0118 mV at tt, +0.0125 mV at ss_hot). The model keeps the four points. Its noise is known at 0.14 and 0.3 V, from the noise bench's two common modes, and is held constant beyond them.
+- **The preamplifier's input capacitance is smaller than the first estimate.** The model's AC probe reads 190.9 fF on each input at tt, against the 0.5 to 0.7 pF of the design review (section Review of the first circuits, F7). The tracking and stress benches carry the preamplifier itself, so their figures already hold the true load.
+
 ## Sizing
 
 - **Tables at the wrong drive for switches.** The gm/ID tables are taken in saturation, which says nothing of a switch's on-resistance. `make tables` also sweeps each device at 10 mV across the channel, and `make size` takes the switch and driver widths from that on-resistance table at ss_cold.
