@@ -62,9 +62,9 @@ CONDITIONS = [
 
 CHANGES = [
     ("MIM capacitors (cap_mim_m3_1) in place of metal-oxide-metal capacitors",
-     "SKY130's MIM capacitor has a characterised matching coefficient and a 2 x 2 um unit of about 9 fF, so the "
-     "common-centroid array's mismatch can be budgeted and simulated; a unit of the published 5 fF would leave the "
-     "kT/C and matching budgets of 10 bits with no margin at 1.8 V."),
+     "the kit characterises the MIM capacitor's matching, so the array's mismatch is drawn unit by unit in the "
+     "benches and the model. The 2 x 2 um unit, about 9.2 fF, keeps each unit's mismatch near 0.22 % and kT/C on "
+     "the 9.5 pF of each side's top plate near 0.03 LSB, which leaves the noise budget to the comparator."),
     ("a synchronous 16-cycle controller in place of the asynchronous loop",
      "the housekeeping channel runs at 1 MS/s from the chip's 16 MHz clock, so one synthesisable state machine on "
      "sky130_fd_sc_hd times every phase from one edge and goes through the stock flow; the asynchronous loop's speed "
@@ -161,7 +161,11 @@ def results_table(rows, locked):
         figure = worst(values, row.get("max"), row.get("min"))
         where = next(w for w, v, _ in found if v == figure)
         met = (row.get("max") is None or figure <= row["max"]) and (row.get("min") is None or figure >= row["min"])
-        status = ("met" if met else "missed") + (" (stretch)" if row.get("stretch") else "")
+        if row.get("max") is None and row.get("min") is None:
+            status = "measured"
+        else:
+            status = "met" if met else "missed"
+        status += " (stretch)" if row.get("stretch") else ""
         lines.append(f"| {name} | {limit_text(row)} | {figure:.4g} | {unit} | {where} | {SOURCE.get(name, '')} | {status} |")
     return "\n".join(lines)
 
@@ -304,9 +308,19 @@ def write(build, run, out, plots):
 
     text.append("## Changes from the published design\n")
     text.append("The switching sequence is that of the published 90 nm, 1.0 V converter (\"Low Power High Speed SAR "
-                "ADCs Using Power Efficient Switchback Switching Method\", section 3). What changed, and why:\n")
+                "ADCs Using Power Efficient Switchback Switching Method\", section 2.1 and Fig. 3). What changed, and why:\n")
     text.extend(f"- {change}: {reason}" for change, reason in CHANGES)
     text.append("")
+    text.append("| | published design | camber-sar |\n|---|---|---|")
+    text.append("| process, supply | 90 nm, 1.0 V | SKY130, 1.8 V (1.62 to 1.98 V) |")
+    text.append("| rate | 30 MS/s | 1 MS/s |")
+    text.append("| capacitors | metal-oxide-metal, Csp 400 fF, unit 5 fF | MIM, Cs 496 units of 2 x 2 um |")
+    text.append("| controller | asynchronous | synchronous, 16 cycles at 16 MHz |")
+    text.append(f"| SNDR | 56.89 dB at 0.5 MHz (measured) | {min(found['sndr_db'] for found in sndr.values()):.2f} dB at "
+                "489.9 kHz, worst corner (model) |" if sndr else "| SNDR | 56.89 dB at 0.5 MHz (measured) | not measured |")
+    text.append(f"| power | 0.98 mW | {power['p_uw']:.1f} uW analog and reference at tt" +
+                (f", {flow['power_uw']:.1f} uW controller |" if "power_uw" in flow else " |"))
+    text.append("\nThe published figures are those of its specification summary (section 4, Table I).\n")
     text.append("No block has a feedback amplifier or a self-biased circuit: the preamplifier is open loop and "
                 "runs on the host's bias current, and the latch is dynamic. No stability or start-up row applies.\n")
 

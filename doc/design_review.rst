@@ -13,7 +13,7 @@ cases by hand; the later ones ran benches of their own.
 "Covered by" names the run that guards the case: a row of the project's own
 configuration (``signoff/camber-sar.toml``) or of the specification runs in CI;
 a bench outside CI says so. Figures are those of the CI run of commit
-7d5c2fa (``.ci/run`` on a clean clone, 2026-12-25) unless the column names
+4c7edce (``.ci/run`` on a clean clone, 2026-12-25) unless the column names
 another run. Status is one of: met (the guard runs and holds), open (the guard
 runs and misses; the case stands in ``signoff/pending``), pending (the guard is
 not built yet and stands in ``signoff/pending``), or kept (the case holds by
@@ -118,7 +118,8 @@ construction, with no figure to judge).
      - the controller's Icarus testbench in ``make test``; the logic row's
        cocotb case ``code_held_through_sleep`` (code held through 40 cycles of
        sleep after an aborted frame of another input)
-     - 0 failures (logic bench, ``signoff sim``)
+     - logic row: 0 failures (and 3 listed misses of the reset test, an
+       undriven en)
      - met
    * - F1
      - At fs, 1.62 V, 85 C and x = 0.14 V the preamplifier's pair left

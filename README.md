@@ -14,9 +14,9 @@ camber-sar is a 10-bit, 1 MS/s fully differential SAR ADC hard IP on SKY130 (sky
 
 ## Results
 
-The table holds the specification's rows as `signoff run signoff/camber-sar.toml` judges them. The static and convert rows, and every bench that simulates the whole converter, are judged on the drawn and extracted core (`make core`: the capacitor array with its wiring capacitance); the other blocks are simulated from their SPICE netlists with estimated wire loads. Rows without a figure are not built yet and stand in `signoff/pending`, as does the stress row that misses.
+The table holds the specification's rows as `signoff run signoff/camber-sar.toml` judges them. The static and convert rows, and every bench that simulates the whole converter, are judged on the drawn and extracted core (`make core`: the capacitor array with its wiring capacitance); the other blocks are simulated from their SPICE netlists with estimated wire loads (signoff prints "on the schematic" for every row in which some block is a schematic). The sndr and inl rows come from the Python model, fitted at each corner from block runs inside its own bench, and the agree row from the same fit inside the static bench. The logic row counts the failed cases of the controller's cocotb bench and Icarus reset test, and the setup, hold and drc rows come from the stock OpenROAD flow. Every row has a figure. The stress row misses and stands in `signoff/pending`.
 
-Figures of the CI run of commit 7d5c2fa on a clean clone (2026-12-25, `.ci/run`, 8 cores), copied from its `spec/table.md`:
+Figures of the CI run of commit 4c7edce on a clean clone (2026-12-25, `.ci/run`, 8 cores), copied from its `spec/table.md`:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -27,15 +27,15 @@ Figures of the CI run of commit 7d5c2fa on a clean clone (2026-12-25, `.ci/run`,
 | analog supply plus reference power at 1 MS/s | at most 300 | 125.05 | uW | tt | 125.05 | 125.05 | met on the schematic |
 | comparator input-referred noise: preamplifier .noise plus latch noise over preamplifier gain | at most 0.6 | 0.1837 | mV | ss_hot | 0.1837 | 0.1837 | met on the schematic |
 | comparator offset, mean plus and minus three sigma over fixed-seed mismatch, no trim | at least -12, at most 12 | 4.8196 | mV | tt, 3sigma of 50 samples | -4.5883 | 4.8196 | met on the schematic |
-| model SNDR near 490 kHz with capacitor mismatch, kT/C, switch resistance, comparator noise and offset, reference settling | at least 55 |  | dB |  |  |  | not measured |
-| noise-free model codes against the transistors on the six DC inputs | at most 1 |  | LSB |  |  |  | not measured |
-| failed cases of the controller's cocotb bench and Icarus reset test | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack of the routed controller at 16 MHz, over the flow's slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack of the routed controller, over the flow's slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| DRC errors in the controller's final GDS | at most 0 |  |  |  |  |  | not measured |
-| model INL from the ramp record | at most 1 |  | LSB |  |  |  | not measured (stretch) |
+| model SNDR near 490 kHz with capacitor mismatch, kT/C, switch resistance, comparator noise and offset, reference settling | at least 55 | 59.616 | dB | ff_hot | 59.616 | 60.415 | met on the schematic |
+| noise-free model codes against the transistors on the six DC inputs | at most 1 | 1 | LSB | fs_hot | 0 | 1 | met on the schematic |
+| failed cases of the controller's cocotb bench and Icarus reset test | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack of the routed controller at 16 MHz, over the flow's slow and fast corners | at least 0 | 1.797 | ns | tt | 1.797 | 1.797 | met |
+| worst hold slack of the routed controller, over the flow's slow and fast corners | at least 0 | 0.1358 | ns | tt | 0.1358 | 0.1358 | met |
+| DRC errors in the controller's final GDS | at most 0 | 0 |  | tt | 0 | 0 | met |
+| model INL from the ramp record | at most 1 | 0.4192 | LSB | ss_cold | 0.1762 | 0.4192 | met on the schematic (stretch) |
 | analog supply current with the converter disabled | at most 2 | 0.52087 | uA | ff_hot | 0.52087 | 0.52087 | met on the schematic (stretch) |
-| controller power from the flow at 16 MHz (not part of the 300 uW row) | no limit |  | uW |  |  |  | not measured (stretch) |
+| controller power from the flow at 16 MHz (not part of the 300 uW row) | no limit | 96.484 | uW | tt | 96.484 | 96.484 | measured (stretch) |
 
 The project's own rows (the design review's guards, `signoff/camber-sar.toml`) in the same run:
 
@@ -50,6 +50,11 @@ The project's own rows (the design review's guards, `signoff/camber-sar.toml`) i
 | code of the first frame after the cut against the first frame before it, same input | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | largest \|Vgs\|, \|Vgd\| or \|Vds\| of every device of the bootstrap, top_reset, hold_sw and drivers over two frames with +-1.25 V in | at most 1.98 | 2.0227 | V | ff_hot | 2.0227 | 2.0227 | missed on the schematic |
 | lowest x over the same two frames (junctions stay off) | at least -0.3 | -0.11572 | V | ff_hot | -0.11572 | -0.11572 | met on the schematic |
+| violations the detailed router left in the routed controller | at most 0 | 0 |  | tt | 0 | 0 | met |
+| nets of the routed controller that break the antenna rule | at most 0 | 0 |  | tt | 0 | 0 | met |
+| slew violations of the routed controller, slow and fast corners | at most 0 | 0 |  | tt | 0 | 0 | met |
+| capacitance violations of the routed controller, slow and fast corners | at most 0 | 0 |  | tt | 0 | 0 | met |
+| fanout violations of the routed controller | at most 0 | 0 |  | tt | 0 | 0 | met |
 
 The drawn core, `signoff run signoff/cdac.toml` in the same run: DRC and LVS (Magic, netgen) and C-only extraction pass, and the worst bit weight of the extracted array against the binary ratio is 0.0167 LSB (at most 0.25). The array with its dummy ring is 169.7 x 215.6 um (36586 um^2).
 
@@ -100,7 +105,7 @@ make datasheet           # doc/datasheet.md from the figures of the last signoff
 
 ngspice 45 with XSPICE d_cosim and its Icarus shim (ivlng.vpi), Icarus Verilog 13, Yosys with read_slang, Magic, netgen and KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` (sky130hd), Python 3 with NumPy, gdstk, matplotlib, pytest and cocotb 2.1, GNU make, and the sky130A PDK under `$PDK_ROOT`. The project's sign-off is `signoff`, a tool the project needs but does not contain: `make test` runs `signoff run signoff/cdac.toml` and `signoff run signoff/camber-sar.toml`, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`. CI (`.ci/run`) installs what is missing, checks for every tool it calls, builds the controller for co-simulation and runs `make test`.
 
-The CI run of commit 7d5c2fa took 19.7 minutes (1180 s) of wall time on 8 cores and 142.5 minutes (8450 s user, 103 s sys) of CPU time (user plus sys, `time bash .ci/run`), within the project's budget of 200 CPU minutes, which a 2-core machine of 120 minutes needs. The run before it, of commit ec1f194, took 213.2 CPU minutes; the offset bench's search, which replaced its two ramps, brought it under the budget.
+The CI run of commit 4c7edce took 20.3 minutes (1216 s) of wall time on 8 cores, which another job shared at the time (a helper's benches, up to three processes), and 127.8 minutes (7566 s user, 101 s sys) of CPU time (user plus sys, `time bash .ci/run`), within the project's budget of 200 CPU minutes, which a 2-core machine of 120 minutes needs. The controller's flow inside it took 158 s of wall time and 135 s of CPU (the flow bench's own flow_wall_s and flow_cpu_s). The run of commit ec1f194 had taken 213.2 CPU minutes; the offset bench's search, which replaced its two ramps, brought it under the budget.
 
 ## Documents
 

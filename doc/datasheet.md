@@ -1,0 +1,141 @@
+# camber-sar datasheet
+
+Written by `make datasheet` (camber/datasheet.py) from the figures of the CI run of commit 4c7edce on a clean clone (2026-12-25). Each figure says whether it comes from the model, the schematic or the extracted layout.
+
+camber-sar is a 10-bit, 1 MS/s fully differential SAR ADC hard IP on SKY130 for the housekeeping channel of a power-management chip. It converts rail, current-sense and die-temperature voltages in short bursts and sleeps between them. Its capacitor array uses switchback switching: the MSB's bottom plates are precharged to Vrefp while tracking, the first decision switches nothing, and each later decision switches one capacitor on one side, so the comparator's common mode falls once and climbs back. A synchronous controller runs each conversion in 16 cycles of a 16 MHz clock.
+
+## Ports
+
+| port | kind | function |
+|---|---|---|
+| vinp, vinn | analog in | input, +-1.2 V differential at 0.6 V common mode, through the source's 50 ohm |
+| vrefp | analog in | reference, 1.2 V; Vrefn is vss |
+| ibias | analog in | 10 uA into the cell, on while en or busy is high |
+| clk | digital in | 16 MHz, 16 cycles a conversion |
+| rst_n | digital in | asynchronous reset, low active |
+| en | digital in | enable, synchronised inside; a frame in flight finishes; must be driven, as the analog blocks' enable is en or busy |
+| code[9:0] | digital out | result, offset binary, held until the next done |
+| done | digital out | one cycle high when code is new |
+| busy | digital out | high while frames run; keep the bias on while it is high |
+| vdd, vss | supply | 1.62 to 1.98 V |
+
+## Operating conditions
+
+| quantity | min | typ | max | unit |
+|---|---|---|---|---|
+| supply vdd | 1.62 | 1.8 | 1.98 | V |
+| temperature | -40 | 27 | 85 | C |
+| reference vrefp |  | 1.2 |  | V |
+| bias current |  | 10 |  | uA |
+| clock |  | 16 |  | MHz |
+| conversion rate |  | 1 |  | MS/s |
+| input range, differential | -1.2 |  | 1.2 | V |
+| input common mode |  | 0.6 |  | V |
+
+The corners judged are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C) and fs_hot (1.62 V, 85 C), with the passives high at the slow corners and low at the fast one.
+
+## Results
+
+The specification's rows, as signoff judged them in the CI run of commit 4c7edce on a clean clone (2026-12-25). Worst is over every corner the row names; "extracted core" means the capacitor array is the C-only extraction of its layout and the other blocks are transistor schematics with estimated wire loads.
+
+| row | limit | worst | unit | where | from | status |
+|---|---|---|---|---|---|---|
+| convert | at most 1 | 0.4216 | LSB | tt | transistors, extracted core | met |
+| static | at most 1 | 0.3837 | LSB | tt | transistors, extracted core | met |
+| wake | at most 2 | 1.688 | us | ss_cold | transistors, extracted core | met |
+| reference | at most 1 | 0 | LSB | ss_hot | transistors, extracted core | met |
+| power | at most 300 | 125.1 | uW | tt | transistors, extracted core | met |
+| noise | at most 0.6 | 0.1837 | mV | ss_hot | transistors, schematic (.noise estimate) | met |
+| offset | -12 to 12 | 4.82 | mV | tt, 3sigma of 50 samples | transistors, schematic | met |
+| sndr | at least 55 | 59.62 | dB | ff_hot | model | met |
+| agree | at most 1 | 1 | LSB | fs_hot | model against transistors, extracted core | met |
+| logic | at most 0 | 0 |  | tt | RTL (cocotb and Icarus) | met |
+| setup | at least 0 | 1.797 | ns | tt | routed controller (OpenROAD) | met |
+| hold | at least 0 | 0.1358 | ns | tt | routed controller (OpenROAD) | met |
+| drc | at most 0 | 0 |  | tt | routed controller (OpenROAD) | met |
+| inl | at most 1 | 0.4192 | LSB | ss_cold | model | met (stretch) |
+| powerdown | at most 2 | 0.5209 | uA | ff_hot | transistors, extracted core | met (stretch) |
+| logic_power | measured | 96.48 | uW | tt | routed controller (OpenROAD) | measured (stretch) |
+
+## Power
+
+| part | uW | from |
+|---|---|---|
+| analog supply (preamplifier and its bias, latch, bootstrapped switches) | 108.4 | power bench, tt, extracted core |
+| reference (precharge, the drivers' switching, hold switch) | 16.6 | power bench, tt, extracted core |
+| analog total (the specification's 300 uW row) | 125.1 | power bench, tt, extracted core |
+| controller at 16 MHz | 96.5 | flow bench, routed controller |
+
+## Area
+
+| block | um2 | from |
+|---|---|---|
+| capacitor array (core) | 36586 | layout, as LVS matched it (signoff/cdac.toml) |
+| switches, drivers, preamplifier, latch | 2400 | estimate, 60 x 40 um (architecture's budget) |
+| controller | 5991 | routed controller (OpenROAD) |
+
+## Transfer, spectrum and linearity
+
+![transfer](transfer.png)
+
+Error of the six static inputs after the offset and gain fit, at each corner, transistors with the extracted core (CI run of commit 4c7edce on a clean clone (2026-12-25)).
+
+| corner | SNDR (dB) | SFDR (dB) | ENOB | INL (LSB) | DNL (LSB) |
+|---|---|---|---|---|---|
+| tt | 60.19 | 82.21 | 9.71 | 0.19 | 0.13 |
+| ss_hot | 60.28 | 82.07 | 9.72 | 0.18 | 0.13 |
+| ss_cold | 60.41 | 81.92 | 9.74 | 0.42 | 0.37 |
+| ff_hot | 59.62 | 81.61 | 9.61 | 0.18 | 0.16 |
+| fs_hot | 59.67 | 82.83 | 9.62 | 0.19 | 0.13 |
+
+Model, fitted at each corner from block runs inside the model bench (CI run of commit 4c7edce on a clean clone (2026-12-25)).
+
+![spectrum](spectrum.png)
+
+Model spectrum of an 8192-point record at 489.9 kHz (`make sndr`).
+
+![INL and DNL](inl.png)
+
+Model INL and DNL from a ramp record (`make inl`).
+
+![core layout](cdac_layout.png)
+
+The capacitor array (`make core`).
+
+![controller layout](controller_layout.png)
+
+The routed controller (`make logic`).
+
+## Changes from the published design
+
+The switching sequence is that of the published 90 nm, 1.0 V converter ("Low Power High Speed SAR ADCs Using Power Efficient Switchback Switching Method", section 2.1 and Fig. 3). What changed, and why:
+
+- MIM capacitors (cap_mim_m3_1) in place of metal-oxide-metal capacitors: the kit characterises the MIM capacitor's matching, so the array's mismatch is drawn unit by unit in the benches and the model. The 2 x 2 um unit, about 9.2 fF, keeps each unit's mismatch near 0.22 % and kT/C on the 9.5 pF of each side's top plate near 0.03 LSB, which leaves the noise budget to the comparator.
+- a synchronous 16-cycle controller in place of the asynchronous loop: the housekeeping channel runs at 1 MS/s from the chip's 16 MHz clock, so one synthesisable state machine on sky130_fd_sc_hd times every phase from one edge and goes through the stock flow; the asynchronous loop's speed is not needed.
+- the preamplifier is power-gated: the channel converts in short bursts and sleeps between them; the preamplifier's static current is most of the analog power, so it and its bias run only while en or busy is high.
+- the 1.8 V supply: SKY130's core devices run at 1.8 V; the reference is 1.2 V so that every switch and driver stays within the devices' 1.98 V limit with the input past full scale.
+- bottom-plate sampling on a separate Cs with x near ground: the array's top plates are reset to vss and released before the input switch opens, so the sampling instant's charge injection does not depend on the input, and x stays between about 0 and 0.6 V through the conversion.
+- a PMOS-input comparator: with x near ground, a PMOS pair under NMOS diode loads keeps every device saturated at both ends of the conversion's common mode, at every corner; the StrongARM latch has a PMOS pair for the same reason.
+
+| | published design | camber-sar |
+|---|---|---|
+| process, supply | 90 nm, 1.0 V | SKY130, 1.8 V (1.62 to 1.98 V) |
+| rate | 30 MS/s | 1 MS/s |
+| capacitors | metal-oxide-metal, Csp 400 fF, unit 5 fF | MIM, Cs 496 units of 2 x 2 um |
+| controller | asynchronous | synchronous, 16 cycles at 16 MHz |
+| SNDR | 56.89 dB at 0.5 MHz (measured) | 59.62 dB at 489.9 kHz, worst corner (model) |
+| power | 0.98 mW | 125.1 uW analog and reference at tt, 96.5 uW controller |
+
+The published figures are those of its specification summary (section 4, Table I).
+
+No block has a feedback amplifier or a self-biased circuit: the preamplifier is open loop and runs on the host's bias current, and the latch is dynamic. No stability or start-up row applies.
+
+## Open items
+
+Rows and parts that stand in the pending list of the sign-off, each with its reason:
+
+- `camber-sar:spec:stress_vmax`: 2.023 V at ff_hot against 1.98 V, open after three recorded attempts (design notes, Sampling switches and drivers): the bootstrap's feed pair, gate at vdd over the boost capacitor's bottom plate, and the overshoot of the vdd-level control lines on the level-down inverters' inputs (design review, case L1)
+- `review:D1`: after the MSB step the latch's equalizer opens before the array has settled at 1.98 V and -40 C: the next decision's threshold moves by -4.14 to -4.38 mV at x at fs, 1.98 V, -40 C (3.6 LSB) and -2.2 mV at tt, 1.98 V, -40 C, against -0.41 to -0.46 mV at tt, 1.8 V (design review, case D1: the latch's clock delay halves from 1.62 to 1.98 V, the array's drivers swing to vrefp); not mended, and no row holds this crossing yet
+- `review:D2`: the latch's clock delay leaves 8.39 ns between a valid cmp for 0.1 mV and the controller's sampling edge at ss_cold (design review, case D2)
+- `review:D3`: the latch's delay node leaves the rails every cycle, -0.704 to 2.357 V at ff_hot, about 2.68 V on the sharpening PMOS against the 1.98 V device limit (design review, case D3); the stress row measures the switches and drivers only
+- `logic:reset-undriven-en`: three reset cases stay in as listed misses (tests/logic/misses.txt): with en undriven, aon, which is en or busy, is unknown after reset; the host must drive en, and the logic bench prints them as listed_misses = 3 beside failures
