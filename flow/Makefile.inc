@@ -28,4 +28,4 @@ logic:
 
 # the datasheet's plot of the routed controller, from the last make logic
 logic-plot:
-	klayout -zz -r $(ROOT)/flow/plot.py -rd gds=$(FLOW_RESULTS)/6_final.gds -rd png=$(ROOT)/doc/controller_layout.png
+	klayout -zz -r $(ROOT)/layout/plot.py -rd gds=$(FLOW_RESULTS)/6_final.gds -rd png=$(ROOT)/doc/controller_layout.png -rd size=640x640

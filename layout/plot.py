@@ -1,8 +1,9 @@
-# Run as: klayout -zz -r layout/plot.py -rd gds=build/layout/cdac.gds -rd png=doc/cdac_layout.png
+# Run as: klayout -zz -r layout/plot.py -rd gds=build/layout/cdac.gds -rd png=doc/cdac_layout.png [-rd size=640x640]
 import pya
 
 # LAYERS DRAWN, bottom to top, with their colours and KLayout stipples (0 solid, 1 hollow)
 LAYERS = [
+    ((64, 20), "nwell", 0xd8d8a0, 0),
     ((68, 20), "metal1", 0x3060ff, 1),
     ((69, 20), "metal2", 0x30c060, 1),
     ((70, 20), "metal3", 0xe08030, 1),
@@ -26,4 +27,5 @@ for (layer, datatype), name, colour, stipple in LAYERS:
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.zoom_fit()
-view.save_image(png, 900, 1130)
+width, height = (int(side) for side in globals().get("size", "900x1130").split("x"))
+view.save_image(png, width, height)
