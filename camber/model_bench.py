@@ -51,6 +51,8 @@ def front(corner):
     head, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if head and netlist:
         return f".include {head}\n.include {netlist}\n"
+    if not EXTRACTED["cdac.spice"].exists():
+        raise BlockRunError(f"{EXTRACTED['cdac.spice']} is missing: run make core, as the model reads the extracted array")
     return header(corner) + cells_text()
 
 
@@ -173,14 +175,14 @@ def noise(corner, folder):
 
 
 def array_netlist():
-    """Text that holds the array's subcircuit: sign-off's netlist, or the extracted core (else the schematic) by hand."""
+    """Text that holds the array's subcircuit: sign-off's netlist, or the extracted core of make core by hand."""
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if netlist:
         path = Path(netlist)
     else:
-        path = EXTRACTED["cdac.spice"] if EXTRACTED["cdac.spice"].exists() else ROOT / "spice" / "cdac.spice"
+        path = EXTRACTED["cdac.spice"]
     if not path.exists():
-        raise BlockRunError(f"{path} is missing: no netlist of the array")
+        raise BlockRunError(f"{path} is missing: run make core, as the model reads the extracted array")
     return path.read_text()
 
 

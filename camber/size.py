@@ -196,9 +196,14 @@ def rewrite(text, sizes):
 
 
 def main():
-    for cell, rule in RULES.items():
+    # every rule reads its tables before any cell is written
+    try:
+        all_sizes = {cell: rule() for cell, rule in RULES.items()}
+    except FileNotFoundError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for cell, sizes in all_sizes.items():
         path = ROOT / "spice" / f"{cell}.spice"
-        sizes = rule()
         text = path.read_text()
         path.write_text(rewrite(text, sizes))
         for name, (value, reason) in sizes.items():

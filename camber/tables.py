@@ -75,7 +75,7 @@ def ron_w(device, length, vgs, corner):
     """On-resistance times width at a gate drive, from the triode table."""
     f = path(device, length, corner).with_name(f"{device}_l{length:g}_triode.csv")
     if not f.exists():
-        raise FileNotFoundError(f"{f} is missing: run make tables CORNER={corner}")
+        raise FileNotFoundError(f"{f} is missing: run make tables")
     data = np.loadtxt(f, delimiter=",", skiprows=1)
     return float(np.interp(vgs, data[:, 0], data[:, 1]))
 
@@ -88,7 +88,7 @@ def load(device, length, corner="tt"):
     """Table of one device at one length, as a dict of columns."""
     f = path(device, length, corner)
     if not f.exists():
-        raise FileNotFoundError(f"{f} is missing: run make tables CORNER={corner}")
+        raise FileNotFoundError(f"{f} is missing: run make tables")
     data = np.loadtxt(f, delimiter=",", skiprows=1)
     return {name: data[:, i] for i, name in enumerate(COLUMNS)}
 

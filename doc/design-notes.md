@@ -94,6 +94,7 @@ An earlier crossing run found the preamplifier's tail at 40.2 uA at ff, 1.98 V, 
 - **The comparator's trip does not move with its common mode.** The trip searched at 0.14, 0.24, 0.34 and 0.44 V reads the same value within one 16 uV search step (-0.0118 mV at tt, +0.0125 mV at ss_hot). The model keeps the four points. Its noise is known at 0.14 and 0.3 V, from the noise bench's two common modes, and is held constant beyond them.
 - **The preamplifier's input capacitance is smaller than the first estimate.** The model's AC probe reads 190.9 fF on each input at tt, against the 0.5 to 0.7 pF of the design review (section Review of the first circuits, F7). The tracking and stress benches carry the preamplifier itself, so their figures already hold the true load.
 - **The model misses a compression of the ends at fs_hot.** In the CI run of commit 4c7edce the transistors gave 58 and 965 at -1.1 and +1.1 V at fs_hot, where the noise-free model and every other corner give 57 and 966, so the agree row reads 1 LSB there, at its limit. Both inputs lie two thirds of a code from the edge they crossed, so the full scale at fs_hot is some 0.15 % short of the model's, symmetric about mid-scale. The model takes the hold step's settling from hold_sw's on-resistance, not from a run of its own, and the hold switch's PMOS is slow at fs_hot; this is the first cause to look at. The static row, which removes gain, reads 0.325 LSB there.
+- **By hand, the model fitted the schematic array.** In a clean clone `make sndr` read 60.45 dB at tt, where the model bench of the CI run read 60.19 dB at tt: with no extracted core in build/, the fit had taken the array's schematic, which carries no wiring capacitance. `make model`, `make sndr` and `make inl` now build and extract the core first, and the bench refuses to run by hand without it. `make sndr` in the clean clone then read 60.19 dB.
 
 ## Sizing
 
