@@ -13,7 +13,7 @@ cases by hand; the later ones ran benches of their own.
 "Covered by" names the run that guards the case: a row of the project's own
 configuration (``signoff/camber-sar.toml``) or of the specification runs in CI;
 a bench outside CI says so. Figures are those of the CI run of commit
-4c7edce (``.ci/run`` on a clean clone, 2026-12-25) unless the column names
+49bad52 (``.ci/run`` on a clean clone, 2026-12-25) unless the column names
 another run. Status is one of: met (the guard runs and holds), open (the guard
 runs and misses; the case stands in ``signoff/pending``), pending (the guard is
 not built yet and stands in ``signoff/pending``), or kept (the case holds by

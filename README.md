@@ -16,7 +16,7 @@ camber-sar is a 10-bit, 1 MS/s fully differential SAR ADC hard IP on SKY130 (sky
 
 The table holds the specification's rows as `signoff run signoff/camber-sar.toml` judges them. The static and convert rows, and every bench that simulates the whole converter, are judged on the drawn and extracted core (`make core`: the capacitor array with its wiring capacitance); the other blocks are simulated from their SPICE netlists with estimated wire loads (signoff prints "on the schematic" for every row in which some block is a schematic). The sndr and inl rows come from the Python model, fitted at each corner from block runs inside its own bench, and the agree row from the same fit inside the static bench. The logic row counts the failed cases of the controller's cocotb bench and Icarus reset test, and the setup, hold and drc rows come from the stock OpenROAD flow. Every row has a figure. The stress row misses and stands in `signoff/pending`.
 
-Figures of the CI run of commit 4c7edce on a clean clone (2026-12-25, `.ci/run`, 8 cores), copied from its `spec/table.md`:
+Figures of the CI run of commit 49bad52 on a clean clone (2026-12-25, `.ci/run`, 8 cores), copied from its `spec/table.md`:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -105,7 +105,7 @@ make datasheet           # doc/datasheet.md from the figures of the last signoff
 
 ngspice 45 with XSPICE d_cosim and its Icarus shim (ivlng.vpi), Icarus Verilog 13, Yosys with read_slang, Magic, netgen and KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` (sky130hd), Python 3 with NumPy, gdstk, matplotlib, pytest and cocotb 2.1, GNU make, and the sky130A PDK under `$PDK_ROOT`. The project's sign-off is `signoff`, a tool the project needs but does not contain: `make test` runs `signoff run signoff/cdac.toml` and `signoff run signoff/camber-sar.toml`, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`. CI (`.ci/run`) installs what is missing, checks for every tool it calls, builds the controller for co-simulation and runs `make test`.
 
-The CI run of commit 4c7edce took 20.3 minutes (1216 s) of wall time on 8 cores, which another job shared at the time (a helper's benches, up to three processes), and 127.8 minutes (7566 s user, 101 s sys) of CPU time (user plus sys, `time bash .ci/run`), within the project's budget of 200 CPU minutes, which a 2-core machine of 120 minutes needs. The controller's flow inside it took 158 s of wall time and 135 s of CPU (the flow bench's own flow_wall_s and flow_cpu_s). The run of commit ec1f194 had taken 213.2 CPU minutes; the offset bench's search, which replaced its two ramps, brought it under the budget.
+The CI run of commit 49bad52 took 21.2 minutes (1272 s) of wall time on 8 cores, which another job shared at the time (a helper's benches, up to three processes), and 124.1 minutes (7336 s user, 109 s sys) of CPU time (user plus sys, `time bash .ci/run`), within the project's budget of 200 CPU minutes, which a 2-core machine of 120 minutes needs. The controller's flow inside it took 145 s of wall time and 127 s of CPU (the flow bench's own flow_wall_s and flow_cpu_s). The run of commit ec1f194 had taken 213.2 CPU minutes; the offset bench's search, which replaced its two ramps, brought it under the budget.
 
 ## Documents
 

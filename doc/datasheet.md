@@ -1,6 +1,6 @@
 # camber-sar datasheet
 
-Written by `make datasheet` (camber/datasheet.py) from the figures of the CI run of commit 4c7edce on a clean clone (2026-12-25). Each figure says whether it comes from the model, the schematic or the extracted layout.
+Written by `make datasheet` (camber/datasheet.py) from the figures of the CI run of commit 49bad52 on a clean clone (2026-12-25). Each figure says whether it comes from the model, the schematic or the extracted layout.
 
 camber-sar is a 10-bit, 1 MS/s fully differential SAR ADC hard IP on SKY130 for the housekeeping channel of a power-management chip. It converts rail, current-sense and die-temperature voltages in short bursts and sleeps between them. Its capacitor array uses switchback switching: the MSB's bottom plates are precharged to Vrefp while tracking, the first decision switches nothing, and each later decision switches one capacitor on one side, so the comparator's common mode falls once and climbs back. A synchronous controller runs each conversion in 16 cycles of a 16 MHz clock.
 
@@ -36,7 +36,7 @@ The corners judged are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V,
 
 ## Results
 
-The specification's rows, as signoff judged them in the CI run of commit 4c7edce on a clean clone (2026-12-25). Worst is over every corner the row names; "extracted core" means the capacitor array is the C-only extraction of its layout and the other blocks are transistor schematics with estimated wire loads.
+The specification's rows, as signoff judged them in the CI run of commit 49bad52 on a clean clone (2026-12-25). Worst is over every corner the row names; "extracted core" means the capacitor array is the C-only extraction of its layout and the other blocks are transistor schematics with estimated wire loads.
 
 | row | limit | worst | unit | where | from | status |
 |---|---|---|---|---|---|---|
@@ -78,7 +78,7 @@ The specification's rows, as signoff judged them in the CI run of commit 4c7edce
 
 ![transfer](transfer.png)
 
-Error of the six static inputs after the offset and gain fit, at each corner, transistors with the extracted core (CI run of commit 4c7edce on a clean clone (2026-12-25)).
+Error of the six static inputs after the offset and gain fit, at each corner, transistors with the extracted core (CI run of commit 49bad52 on a clean clone (2026-12-25)).
 
 | corner | SNDR (dB) | SFDR (dB) | ENOB | INL (LSB) | DNL (LSB) |
 |---|---|---|---|---|---|
@@ -88,7 +88,7 @@ Error of the six static inputs after the offset and gain fit, at each corner, tr
 | ff_hot | 59.62 | 81.61 | 9.61 | 0.18 | 0.16 |
 | fs_hot | 59.67 | 82.83 | 9.62 | 0.19 | 0.13 |
 
-Model, fitted at each corner from block runs inside the model bench (CI run of commit 4c7edce on a clean clone (2026-12-25)).
+Model, fitted at each corner from block runs inside the model bench (CI run of commit 49bad52 on a clean clone (2026-12-25)).
 
 ![spectrum](spectrum.png)
 
