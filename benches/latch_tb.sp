@@ -23,6 +23,9 @@ Ibias vdd_level ibias 10u
 Vcm cm 0 {common}
 Xpre cm cm preamp_outp preamp_outn ibias en_level vdd_level 0 preamp
 Vlevel level 0 0.4
+* the latch's bias, from a preamplifier that sleeps with en as in the converter; the host's current stops with it
+Ibias_latch vdd_level ibias_latch PWL(0 10u 270n 10u 271n 0)
+Xbias cm cm bias_outp bias_outn ibias_latch en vdd_level 0 preamp
 
 * INPUTS
 * sign of inp - inn for the edges at 50, 112.5, 175 and 237.5 ns: -, +, -, +
@@ -40,7 +43,7 @@ Cinn inn 0 110f
 .include $ROOT/spice/ctrl_io.spice
 
 * DEVICE UNDER TEST
-Xlatch inp inn clk en outp outn vdd 0 latch
+Xlatch inp inn clk en ibias_latch outp outn vdd 0 latch
 Xloadp outp outp_b vdd 0 ctrl_receiver
 Xloadn outn outn_b vdd 0 ctrl_receiver
 
@@ -75,10 +78,10 @@ Crise_n rise_n 0 110f
 Cfall_n fall_n 0 110f
 Chigh_n high_n 0 110f
 Clow_n low_n 0 110f
-Xrise rise_p rise_n clk_memory en_memory rise_outp rise_outn vdd_memory 0 latch
-Xfall fall_p fall_n clk_memory en_memory fall_outp fall_outn vdd_memory 0 latch
-Xhigh high_p high_n clk_memory en_memory high_outp high_outn vdd_memory 0 latch
-Xlow low_p low_n clk_memory en_memory low_outp low_outn vdd_memory 0 latch
+Xrise rise_p rise_n clk_memory en_memory ibias rise_outp rise_outn vdd_memory 0 latch
+Xfall fall_p fall_n clk_memory en_memory ibias fall_outp fall_outn vdd_memory 0 latch
+Xhigh high_p high_n clk_memory en_memory ibias high_outp high_outn vdd_memory 0 latch
+Xlow low_p low_n clk_memory en_memory ibias low_outp low_outn vdd_memory 0 latch
 Xload_rise_p rise_outp rise_outp_b vdd_memory 0 ctrl_receiver
 Xload_rise_n rise_outn rise_outn_b vdd_memory 0 ctrl_receiver
 Xload_fall_p fall_outp fall_outp_b vdd_memory 0 ctrl_receiver

@@ -70,7 +70,7 @@ Xdn0 n0_in n0 vrefp 0 driver weight=1
 * the preamplifier on x, biased and enabled, its latch in reset
 Ibias vdd ibias 10u
 Xpre xp xn pre_p pre_n ibias vdd vdd 0 preamp
-Xlatch pre_p pre_n 0 vdd cmpp cmpn vdd 0 latch
+Xlatch pre_p pre_n 0 vdd ibias cmpp cmpn vdd 0 latch
 Xloadp cmpp cmpp_b vdd 0 ctrl_receiver
 Xloadn cmpn cmpn_b vdd 0 ctrl_receiver
 

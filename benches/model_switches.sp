@@ -56,7 +56,7 @@ Vprobe_pre probe_pre pre_common dc 0 ac 0
 Vpre_common pre_common 0 0.3
 Ibias vdd ibias 10u
 Xpre probe_pre pre_common pre_p pre_n ibias vdd vdd 0 preamp
-Xlatch pre_p pre_n 0 vdd cmpp cmpn vdd 0 latch
+Xlatch pre_p pre_n 0 vdd ibias cmpp cmpn vdd 0 latch
 Xloadp cmpp cmpp_b vdd 0 ctrl_receiver
 Xloadn cmpn cmpn_b vdd 0 ctrl_receiver
 * sp: the hold pair off at mid input, and the bootstrap off

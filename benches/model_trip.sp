@@ -27,7 +27,7 @@ Cp0 inp0 0 9.5p
 Cn0 inn0 0 9.5p
 Ibias0 vdd ibias0 10u
 Xpre0 inp0 inn0 outp0 outn0 ibias0 en vdd 0 preamp
-Xlatch0 outp0 outn0 clk en cmpp0 cmpn0 vdd 0 latch
+Xlatch0 outp0 outn0 clk en ibias0 cmpp0 cmpn0 vdd 0 latch
 Xloadp0 cmpp0 cmpp_b0 vdd 0 ctrl_receiver
 Xloadn0 cmpn0 cmpn_b0 vdd 0 ctrl_receiver
 Bsearch0 0 acc0 I = {1p / window_area} * v(window) * (time < {search_start + search_steps * 62.5n} ? 1 : 0)
@@ -44,7 +44,7 @@ Cp1 inp1 0 9.5p
 Cn1 inn1 0 9.5p
 Ibias1 vdd ibias1 10u
 Xpre1 inp1 inn1 outp1 outn1 ibias1 en vdd 0 preamp
-Xlatch1 outp1 outn1 clk en cmpp1 cmpn1 vdd 0 latch
+Xlatch1 outp1 outn1 clk en ibias1 cmpp1 cmpn1 vdd 0 latch
 Xloadp1 cmpp1 cmpp_b1 vdd 0 ctrl_receiver
 Xloadn1 cmpn1 cmpn_b1 vdd 0 ctrl_receiver
 Bsearch1 0 acc1 I = {1p / window_area} * v(window) * (time < {search_start + search_steps * 62.5n} ? 1 : 0)
@@ -61,7 +61,7 @@ Cp2 inp2 0 9.5p
 Cn2 inn2 0 9.5p
 Ibias2 vdd ibias2 10u
 Xpre2 inp2 inn2 outp2 outn2 ibias2 en vdd 0 preamp
-Xlatch2 outp2 outn2 clk en cmpp2 cmpn2 vdd 0 latch
+Xlatch2 outp2 outn2 clk en ibias2 cmpp2 cmpn2 vdd 0 latch
 Xloadp2 cmpp2 cmpp_b2 vdd 0 ctrl_receiver
 Xloadn2 cmpn2 cmpn_b2 vdd 0 ctrl_receiver
 Bsearch2 0 acc2 I = {1p / window_area} * v(window) * (time < {search_start + search_steps * 62.5n} ? 1 : 0)
@@ -78,7 +78,7 @@ Cp3 inp3 0 9.5p
 Cn3 inn3 0 9.5p
 Ibias3 vdd ibias3 10u
 Xpre3 inp3 inn3 outp3 outn3 ibias3 en vdd 0 preamp
-Xlatch3 outp3 outn3 clk en cmpp3 cmpn3 vdd 0 latch
+Xlatch3 outp3 outn3 clk en ibias3 cmpp3 cmpn3 vdd 0 latch
 Xloadp3 cmpp3 cmpp_b3 vdd 0 ctrl_receiver
 Xloadn3 cmpn3 cmpn_b3 vdd 0 ctrl_receiver
 Bsearch3 0 acc3 I = {1p / window_area} * v(window) * (time < {search_start + search_steps * 62.5n} ? 1 : 0)

@@ -40,7 +40,7 @@ Cp xp 0 9.5p
 Cn xn 0 9.5p
 Xpre xp xn outp outn ibias en vdd 0 preamp
 * latch held in reset as the preamplifier's load
-Xlatch outp outn 0 en cmpp cmpn vdd 0 latch
+Xlatch outp outn 0 en ibias cmpp cmpn vdd 0 latch
 Xloadp cmpp cmpp_b vdd 0 ctrl_receiver
 Xloadn cmpn cmpn_b vdd 0 ctrl_receiver
 
@@ -55,7 +55,7 @@ Rtn tn txn 300
 Ctp txp 0 9.5p
 Ctn txn 0 9.5p
 Xpre_timing txp txn toutp toutn ibias_timing en vdd 0 preamp
-Xlatch_timing toutp toutn clk en tcmpp tcmpn vdd 0 latch
+Xlatch_timing toutp toutn clk en ibias_timing tcmpp tcmpn vdd 0 latch
 Xloadp_timing tcmpp tcmpp_b vdd 0 ctrl_receiver
 Xloadn_timing tcmpn tcmpn_b vdd 0 ctrl_receiver
 

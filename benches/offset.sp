@@ -21,9 +21,9 @@ Rclock clock_source clk 50
 * COMPARATOR
 * The input is a successive approximation of the trip: from the third edge on, each decision moves acc by
 * a step against it, 16 mV halving each edge, as the converter's own search does. acc moves in a window
-* 25 to 32 ns after the rising edge: after the latch's decision, which its clock delay puts up to 24 ns
-* late at ss_cold near the trip, and before its reset, which the same delay holds past the fall. The
-* input then settles through 300 ohm into 9.5 pF (2.9 ns) for 30 ns before the next edge.
+* 25 to 32 ns after the rising edge, after the latch's decision and while its equalizer holds the
+* preamplifier's outputs together, as the converter's array moves after the clock's fall. The input
+* then settles through 300 ohm into 9.5 pF (2.9 ns) for 30 ns before the next edge.
 Vcm cm 0 {common}
 Eshift search cm acc 0 1
 Vshift sp search 0
@@ -32,7 +32,7 @@ Rn cm xn 300
 Cp xp 0 9.5p
 Cn xn 0 9.5p
 Xpre xp xn outp outn ibias en vdd 0 preamp
-Xlatch outp outn clk en cmpp cmpn vdd 0 latch
+Xlatch outp outn clk en ibias cmpp cmpn vdd 0 latch
 Xloadp cmpp cmpp_b vdd 0 ctrl_receiver
 Xloadn cmpn cmpn_b vdd 0 ctrl_receiver
 

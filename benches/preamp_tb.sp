@@ -30,7 +30,7 @@ Cn xn 0 9.5p
 
 * DEVICE UNDER TEST
 Xpre xp xn outp outn ibias en vdd 0 preamp
-Xlatch outp outn 0 en cmpp cmpn vdd_latch 0 latch
+Xlatch outp outn 0 en ibias cmpp cmpn vdd_latch 0 latch
 Xloadp cmpp cmpp_b vdd_latch 0 ctrl_receiver
 Xloadn cmpn cmpn_b vdd_latch 0 ctrl_receiver
 

@@ -26,7 +26,7 @@ Xarray xp xn sp sn p8 p7 p6 p5 p4 p3 p2 p1 p0 n8 n7 n6 n5 n4 n3 n2 n1 n0 0 cdac
 * the preamplifier on x, biased and enabled as during a conversion
 Ibias vdd ibias 10u
 Xpre xp xn pre_p pre_n ibias vdd vdd 0 preamp
-Xlatch pre_p pre_n 0 vdd cmpp cmpn vdd 0 latch
+Xlatch pre_p pre_n 0 vdd ibias cmpp cmpn vdd 0 latch
 * estimated routes as in the converter: x 40 um, sp and sn 50 um, phases 100 to 200 um, at 0.15 fF/um
 Cwire_xp xp 0 6f
 Cwire_xn xn 0 6f

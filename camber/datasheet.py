@@ -39,7 +39,7 @@ SOURCE = {
 PORTS = [
     ("vinp, vinn", "analog in", "input, +-1.2 V differential at 0.6 V common mode, through the source's 50 ohm"),
     ("vrefp", "analog in", "reference, 1.2 V; Vrefn is vss"),
-    ("ibias", "analog in", "10 uA into the cell, on while en or busy is high"),
+    ("ibias", "analog in", "10 uA into the cell, settled within 0.8 us of en rising and on while en or busy is high"),
     ("clk", "digital in", "16 MHz, 16 cycles a conversion"),
     ("rst_n", "digital in", "asynchronous reset, low active"),
     ("en", "digital in", "enable, synchronised inside; a frame in flight finishes; must be driven, as the analog blocks' enable is en or busy"),

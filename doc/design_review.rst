@@ -7,7 +7,7 @@ camber-sar design review of the plan; S1 and S2 from a second reading of the
 architecture here), the review of the first circuits (F1 to F8, same document,
 section Review of the first circuits), and the reviews that each change of a block's topology gets from a
 fresh reader before it is kept (L1, L2 for the level-down gate drives, E1 to
-E6 for the comparator's equalizer, D1 to D5 for its clock delay). The first two reviews worked their
+E6 for the comparator's equalizer, D1 to D5 for its clock delay, G1 to G5 for the release delay that replaced it). The first two reviews worked their
 cases by hand; the later ones ran benches of their own.
 
 "Covered by" names the run that guards the case: a row of the project's own
@@ -283,27 +283,29 @@ construction, with no figure to judge).
        delay halves from 1.62 to 1.98 V, while the drivers, whose gates
        swing to vrefp, settle the array no faster.
      - high
-     - Suggested: release the equalizer on an edge of its own that does not
-       follow the supply (a delay from the ibias mirror, or the clock's
-       rise with the evaluation not delayed by the same chain), or keep the
-       preamplifier's low output from collapsing. A longer delay
-       (delay_n_l = 16) mends this case but leaves 3.45 ns before the
-       controller samples at ss_cold. Not mended yet.
-     - no row yet: the static row's inputs leave some 37 mV after the MSB
-       step, and the convert row runs at tt, 1.8 V
-     - none in CI
-     - open
+     - The latch evaluates at the clock's rise and resets at its fall. A
+       second equalizer switch holds from the fall until a release delay
+       runs out: a MIM ramp charged by a mirror of the host's bias current
+       trips a long NMOS at its Vgs, so the supply sets none of the delay
+       (13.1 to 18.9 ns over five processes, both supply ends, both
+       temperature ends and both passive corners).
+     - row msb_step at tt and fs_hot with 1.98 V and -40 C: the full-scale
+       ends and the codes 1.5 LSB inside the quarter-scale carries
+       (1.64 LSB on the old latch)
+     - threshold move at x +0.003 to +0.023 mV at fs, 1.98 V, -40 C
+       (reviewer's bench); see the table's run for the row
+     - met
    * - D2
      - The clock's rise to a valid cmp at the controller's receiver takes
        22.86 ns at ss_cold for 0.1 mV at the latch, 14.41 ns of it the
        delay: 8.39 ns before the controller samples at the fall (1.37x).
      - medium
-     - Suggested: no delay on the evaluation (with D1's fix). The
-       controller's flow must take cmp's arrival as an input delay.
-     - latch bench (``make crossings``): clock to output 19.9 ns at ss_cold
-       for 3 mV
-     - none in CI
-     - open
+     - No delay on the evaluation (D1's fix). The controller's flow takes
+       cmp's arrival, 24 ns after the rise, as an input delay.
+     - latch bench (``make crossings``); rows setup and hold
+     - 8.93 ns from the rise to a valid cmp for 0.1 mV at ss_cold, 22.3 ns
+       before the fall (reviewer's bench)
+     - met
    * - D3
      - The delay's long devices couple the clock gate's edges onto the slow
        node, which leaves the rails every cycle: -0.704 to 2.357 V at
@@ -311,18 +313,22 @@ construction, with no figure to judge).
        junction is forward-biased 16 million times a second beside the
        comparator.
      - medium
-     - Suggested: minimum-length switches in series with long devices
-       whose gates are static, or a current-starved stage. Not mended yet.
+     - The slow inverter is gone. The ramp swings -0.006 to 1.195 V at
+       ff_hot; the delay's logic nodes overshoot the supply by up to 37 mV
+       at its edges (held_b 2.017 V), as the latch's older logic does
+       (its output NOR 2.076 V), which case G5 keeps open.
      - no row: the stress row measures the switches and drivers
-     - none in CI
-     - open
+     - node ranges of the reviewer's bench at ff_hot
+     - met
    * - D4
      - The latch's reset pulls the preamplifier's output common mode down
        about 0.14 V at fs_hot, and the equalizer opens 0.3 ns later, so
        0.055 mV (ss_cold) to 0.14 mV (fs_hot) at x is left against the last
        decision.
      - low
-     - Suggested: hold the equalizer past the reset (part of D1's fix).
+     - The second equalizer switch holds through the reset, so the reset's
+       kick lands as common mode: at most 0.013 mV at the latch after a
+       small opposite decision (ff_hot, 0.1 mV input), under 0.002 mV at x.
      - row offset; row static
      - as R4, F5
      - kept
@@ -332,7 +338,61 @@ construction, with no figure to judge).
        runs from 5.70 to 14.49 ns and the reset delay from 5.71 to
        14.32 ns.
      - low
-     - Comment states both.
+     - The delay is replaced; the ramp capacitor's comment gives the
+       release delay over the corners and crossings.
      - (comment)
      - none
      - kept
+   * - G1
+     - The release delay leaves under 2x against the array's settling after
+       the MSB step at the slow, hot corners: it opens at 18.4 ns at
+       fs_hot, where x reaches 1 LSB at 17.7 ns and 1/4 LSB at 21.2 ns, and
+       at 18.9 ns at ss_hot against 1/4 LSB at 19.6 ns (from the buffer's
+       input edge). The decisions after the step at fs_hot were right for
+       residues of -0.93 and +0.06 mV at x.
+     - medium
+     - Not mended. A longer ramp takes the preamplifier's time before the
+       rise (12.3 to 17 ns now). Suggested: a faster MSB driver at fs_hot
+       and ss_hot, or a delay from a replica of the driver and its bit.
+     - rows static and convert; row msb_step at 1.98 V and -40 C only
+     - no row holds decision 2 after a full-scale step at fs_hot
+     - open
+   * - G2
+     - The delay goes as the inverse of the host's bias current. Under
+       about 60 % of 10 uA the release reaches the next rise at ss_cold and
+       the latch decides on a shorted input. With the bias ramping over
+       1 us after en, the release is normal from 867 ns (ss_cold), one
+       cycle before the first decision at 929 ns.
+     - medium
+     - Not mended. The datasheet's bias port asks for 10 uA settled
+       within 0.8 us of en.
+     - row wake (ideal bias step)
+     - reviewer's bench
+     - open
+   * - G3
+     - With en low the mirror's gate floated, held only by its diode, and
+       drifted from 0.92 to 1.27 V over 450 ns at ff_hot, leaking 41 to
+       44 nA through the trip branch.
+     - low
+     - A PMOS ties the mirror's gate to vdd while en is low.
+     - row powerdown
+     - see the table's run
+     - met
+   * - G4
+     - The ramp sources run into the ramp's reset device through the whole
+       high half: 3.24 uA of the latch's 6.82 uA at tt.
+     - low
+     - Not mended; the power row holds.
+     - row power
+     - see the table's run
+     - kept
+   * - G5
+     - Logic nodes of the latch overshoot the supply at their edges at
+       ff_hot: norp_mid and norn_mid 2.137 V, tail 2.072 V, integrating
+       nodes -0.204 V, preamplifier outputs -0.19 V; no device-by-device
+       check was run.
+     - low
+     - Not mended; no row measures the latch's devices.
+     - none
+     - none
+     - open

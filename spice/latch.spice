@@ -1,4 +1,4 @@
-.subckt latch inp inn clk en outp outn vdd vss
+.subckt latch inp inn clk en ibias outp outn vdd vss
 * BEGIN SIZES
 * input pair: lvt, as the inputs sit near 0.4 V; narrowest at l=1 in the mismatch table under 7 mV: 6.06 mV threshold sigma
 .param input_w=4
@@ -26,14 +26,25 @@
 * output latch: NOR pull-ups are in series, so they are wider
 .param hold_n_w=0.42
 .param hold_p_w=1.68
-* clock delay: long devices into a 2/2 um MOS capacitor, 6.5 to 14.5 ns at the five corners, 5.7 ns at ff, 1.98 V, -40 C
-.param delay_n_l=8
-.param delay_p_l=2.5
-.param delay_w=0.42
-.param delay_cap_w=2
-.param delay_cap_l=2
-* delay's second inverter: long, so the slow edge draws little crowbar current
-.param sharpen_l=0.5
+* release delay: the host's 10 uA into the preamplifier's diode, mirrored 1:1 by its 2/8 um unit
+.param bias_n_w=2
+.param bias_n_l=8
+* PMOS mirror of the delay: diode, two ramp sources (2.2 uA) and the trip load (1.1 uA); l=2 for output resistance,
+* Vsg 1.1 to 1.3 V leaves the ramp sources saturated up to the 1.2 V that the ramp reaches at 1.62 V
+.param bias_p_w=2
+.param bias_p_l=2
+* trip device: its Vgs at the load's 1.1 uA is the ramp's swing, 0.80 to 0.91 V over process and 2 to 3 % lower at
+* 85 C than at -40 C; at l=1 and 2 it falls 7 and 5 % with temperature while the array settles slower when hot
+.param trip_w=0.42
+.param trip_l=4
+* ramp capacitor: MIM like the array, so the delay follows the array's capacitance corner; with the trip device's gate
+* about 35 fF, and the equalizer opens 13.1 to 18.9 ns after the clock's fall over the corners and crossings
+.param ramp_cap_w=3
+.param ramp_cap_l=3
+* delay switches: minimum PMOS, little charge into ramp and held; set beats the keeper's 2 um stack
+.param switch_w=0.42
+* keeper: 2 um in series with a minimum device on held_b, so held's edges couple little into held_b
+.param keep_l=2
 * equalizer: 1.2 kohm at tt, 2.3 kohm at ss_hot and fs_hot; a 300 mV input leaves 19 to 29 mV across it,
 * which unwinds while the array settles
 .param equalize_w=1
@@ -41,28 +52,45 @@
 * END SIZES
 
 * CLOCK GATE
-* resetb is low while clk and en are both high, delayed below
+* resetb is low while clk and en are both high: the latch evaluates at the clock's rise and resets at its fall
 XMnandp1 clock_nand clk vdd vdd sky130_fd_pr__pfet_01v8 w={logic_p_w} l={logic_l} nf=1 ad={logic_p_w*0.29} as={logic_p_w*0.29} pd={2*(logic_p_w+0.29)} ps={2*(logic_p_w+0.29)}
 XMnandp2 clock_nand en vdd vdd sky130_fd_pr__pfet_01v8 w={logic_p_w} l={logic_l} nf=1 ad={logic_p_w*0.29} as={logic_p_w*0.29} pd={2*(logic_p_w+0.29)} ps={2*(logic_p_w+0.29)}
 XMnandn1 clock_nand clk nand_mid vss sky130_fd_pr__nfet_01v8 w={logic_n_w} l={logic_l} nf=1 ad={logic_n_w*0.29} as={logic_n_w*0.29} pd={2*(logic_n_w+0.29)} ps={2*(logic_n_w+0.29)}
 XMnandn2 nand_mid en vss vss sky130_fd_pr__nfet_01v8 w={logic_n_w} l={logic_l} nf=1 ad={logic_n_w*0.29} as={logic_n_w*0.29} pd={2*(logic_n_w+0.29)} ps={2*(logic_n_w+0.29)}
 
-* CLOCK DELAY
-* The gated clock reaches the latch 5.7 to 14.5 ns late, so it evaluates and resets that long after the
-* clock's edges. The controller switches the array at the clock's fall: the equalizer, which opens at
-* the reset, holds the preamplifier balanced while the array settles, and the preamplifier still has
-* about a half period before the decision. Gated first, so a disabled latch's delay draws nothing.
-XMslowp slow clock_nand vdd vdd sky130_fd_pr__pfet_01v8 w={delay_w} l={delay_p_l} nf=1 ad={delay_w*0.29} as={delay_w*0.29} pd={2*(delay_w+0.29)} ps={2*(delay_w+0.29)}
-XMslown slow clock_nand vss vss sky130_fd_pr__nfet_01v8 w={delay_w} l={delay_n_l} nf=1 ad={delay_w*0.29} as={delay_w*0.29} pd={2*(delay_w+0.29)} ps={2*(delay_w+0.29)}
-XMslowcap vss slow vss vss sky130_fd_pr__nfet_01v8 w={delay_cap_w} l={delay_cap_l} nf=1 ad={delay_cap_w*0.29} as={delay_cap_w*0.29} pd={2*(delay_cap_w+0.29)} ps={2*(delay_cap_w+0.29)}
-XMsharpp clock_delayed slow vdd vdd sky130_fd_pr__pfet_01v8 w={delay_w} l={sharpen_l} nf=1 ad={delay_w*0.29} as={delay_w*0.29} pd={2*(delay_w+0.29)} ps={2*(delay_w+0.29)}
-XMsharpn clock_delayed slow vss vss sky130_fd_pr__nfet_01v8 w={delay_w} l={sharpen_l} nf=1 ad={delay_w*0.29} as={delay_w*0.29} pd={2*(delay_w+0.29)} ps={2*(delay_w+0.29)}
-
 * CLOCK BUFFERS
-XMbufp1 clock clock_delayed vdd vdd sky130_fd_pr__pfet_01v8 w={logic_p_w} l={logic_l} nf=1 ad={logic_p_w*0.29} as={logic_p_w*0.29} pd={2*(logic_p_w+0.29)} ps={2*(logic_p_w+0.29)}
-XMbufn1 clock clock_delayed vss vss sky130_fd_pr__nfet_01v8 w={logic_n_w} l={logic_l} nf=1 ad={logic_n_w*0.29} as={logic_n_w*0.29} pd={2*(logic_n_w+0.29)} ps={2*(logic_n_w+0.29)}
+XMbufp1 clock clock_nand vdd vdd sky130_fd_pr__pfet_01v8 w={logic_p_w} l={logic_l} nf=1 ad={logic_p_w*0.29} as={logic_p_w*0.29} pd={2*(logic_p_w+0.29)} ps={2*(logic_p_w+0.29)}
+XMbufn1 clock clock_nand vss vss sky130_fd_pr__nfet_01v8 w={logic_n_w} l={logic_l} nf=1 ad={logic_n_w*0.29} as={logic_n_w*0.29} pd={2*(logic_n_w+0.29)} ps={2*(logic_n_w+0.29)}
 XMbufp2 resetb clock vdd vdd sky130_fd_pr__pfet_01v8 w={buffer_p_w} l={logic_l} nf=1 ad={buffer_p_w*0.29} as={buffer_p_w*0.29} pd={2*(buffer_p_w+0.29)} ps={2*(buffer_p_w+0.29)}
 XMbufn2 resetb clock vss vss sky130_fd_pr__nfet_01v8 w={buffer_n_w} l={logic_l} nf=1 ad={buffer_n_w*0.29} as={buffer_n_w*0.29} pd={2*(buffer_n_w+0.29)} ps={2*(buffer_n_w+0.29)}
+
+* RELEASE DELAY
+* The controller switches the array at the clock's fall, and the equalizer must hold the preamplifier's
+* outputs together until the array has settled. held is set while the gated clock is high, and the ramp is
+* held at vss. From the fall two copies of the host's bias current charge the ramp; once the trip device
+* sinks more than its load, one copy, held falls, the keeper holds it and the ramp stops. The delay is the
+* ramp's capacitance times the trip device's Vgs over the current, so the supply sets none of it.
+XMbiasn bias_p ibias vss vss sky130_fd_pr__nfet_01v8 w={bias_n_w} l={bias_n_l} nf=1 ad={bias_n_w*0.29} as={bias_n_w*0.29} pd={2*(bias_n_w+0.29)} ps={2*(bias_n_w+0.29)}
+XMbiasp bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w={bias_p_w} l={bias_p_l} nf=1 ad={bias_p_w*0.29} as={bias_p_w*0.29} pd={2*(bias_p_w+0.29)} ps={2*(bias_p_w+0.29)}
+XMramp1 ramp_source bias_p vdd vdd sky130_fd_pr__pfet_01v8 w={bias_p_w} l={bias_p_l} nf=1 ad={bias_p_w*0.29} as={bias_p_w*0.29} pd={2*(bias_p_w+0.29)} ps={2*(bias_p_w+0.29)}
+XMramp2 ramp_source bias_p vdd vdd sky130_fd_pr__pfet_01v8 w={bias_p_w} l={bias_p_l} nf=1 ad={bias_p_w*0.29} as={bias_p_w*0.29} pd={2*(bias_p_w+0.29)} ps={2*(bias_p_w+0.29)}
+* the ramp stops once held falls, so the trip device stays near its threshold and the ramp under vdd
+XMrampstop ramp held_b ramp_source vdd sky130_fd_pr__pfet_01v8 w={switch_w} l={logic_l} nf=1 ad={switch_w*0.29} as={switch_w*0.29} pd={2*(switch_w+0.29)} ps={2*(switch_w+0.29)}
+XCramp ramp vss sky130_fd_pr__cap_mim_m3_1 w={ramp_cap_w} l={ramp_cap_l}
+XMrampreset ramp clock vss vss sky130_fd_pr__nfet_01v8 w={logic_n_w} l={logic_l} nf=1 ad={logic_n_w*0.29} as={logic_n_w*0.29} pd={2*(logic_n_w+0.29)} ps={2*(logic_n_w+0.29)}
+* en low: the ramp goes to vdd, so held is low and kept there, and no node of the delay floats
+XMrampoff ramp en vdd vdd sky130_fd_pr__pfet_01v8 w={switch_w} l={logic_l} nf=1 ad={switch_w*0.29} as={switch_w*0.29} pd={2*(switch_w+0.29)} ps={2*(switch_w+0.29)}
+* en low: the mirror's gate to vdd, so it neither floats nor leaks while the host's bias sleeps
+XMbiasoff bias_p en vdd vdd sky130_fd_pr__pfet_01v8 w={switch_w} l={logic_l} nf=1 ad={switch_w*0.29} as={switch_w*0.29} pd={2*(switch_w+0.29)} ps={2*(switch_w+0.29)}
+XMtrip held ramp vss vss sky130_fd_pr__nfet_01v8 w={trip_w} l={trip_l} nf=1 ad={trip_w*0.29} as={trip_w*0.29} pd={2*(trip_w+0.29)} ps={2*(trip_w+0.29)}
+XMtripload held bias_p vdd vdd sky130_fd_pr__pfet_01v8 w={bias_p_w} l={bias_p_l} nf=1 ad={bias_p_w*0.29} as={bias_p_w*0.29} pd={2*(bias_p_w+0.29)} ps={2*(bias_p_w+0.29)}
+* Set starts before the ramp's reset and wins over the keeper, which takes the trip device's channel
+* charge while the ramp resets
+XMset held clock_nand vdd vdd sky130_fd_pr__pfet_01v8 w={switch_w} l={logic_l} nf=1 ad={switch_w*0.29} as={switch_w*0.29} pd={2*(switch_w+0.29)} ps={2*(switch_w+0.29)}
+XMheldp held_b held vdd vdd sky130_fd_pr__pfet_01v8 w={logic_p_w} l={logic_l} nf=1 ad={logic_p_w*0.29} as={logic_p_w*0.29} pd={2*(logic_p_w+0.29)} ps={2*(logic_p_w+0.29)}
+XMheldn held_b held vss vss sky130_fd_pr__nfet_01v8 w={logic_n_w} l={logic_l} nf=1 ad={logic_n_w*0.29} as={logic_n_w*0.29} pd={2*(logic_n_w+0.29)} ps={2*(logic_n_w+0.29)}
+XMkeep held held_b keep_mid vss sky130_fd_pr__nfet_01v8 w={logic_n_w} l={logic_l} nf=1 ad={logic_n_w*0.29} as={logic_n_w*0.29} pd={2*(logic_n_w+0.29)} ps={2*(logic_n_w+0.29)}
+XMkeepweak keep_mid vdd vss vss sky130_fd_pr__nfet_01v8 w={logic_n_w} l={keep_l} nf=1 ad={logic_n_w*0.29} as={logic_n_w*0.29} pd={2*(logic_n_w+0.29)} ps={2*(logic_n_w+0.29)}
 
 * STRONGARM
 * the lower input draws more current, so inn's side rises to set outp
@@ -100,15 +128,25 @@ XMnornn1 outn outp vss vss sky130_fd_pr__nfet_01v8 w={hold_n_w} l={logic_l} nf=1
 XMnornn2 outn set_s vss vss sky130_fd_pr__nfet_01v8 w={hold_n_w} l={logic_l} nf=1 ad={hold_n_w*0.29} as={hold_n_w*0.29} pd={2*(hold_n_w+0.29)} ps={2*(hold_n_w+0.29)}
 
 * EQUALIZER
-* Once the latch has decided, its inputs, which are the preamplifier's outputs, are shorted until it
-* resets. The preamplifier's loads carry 1/16 of its branch: after a large input its low side collapses
-* and took some 30 ns to come back, so a small input after a large one read the last one's sign.
-* decided is high while either sense inverter is low: a decision is made and held
+* Once the latch has decided, its inputs, which are the preamplifier's outputs, are shorted: by the first
+* switch until the reset at the clock's fall, by the second from the fall until held falls. The
+* preamplifier's loads carry 1/16 of its branch: after a large input its low side collapses and took some
+* 30 ns to come back, so a small input after a large one read the last one's sign. The reset pulls the
+* outputs' common mode down through the input pair, unequally after a decision; shorted, the outputs take
+* it as common mode and recover before the release.
+* decided is high while either sense inverter is low: a decision is made and held, until the reset
 XMdecidedp1 decided sense_rb vdd vdd sky130_fd_pr__pfet_01v8 w={logic_p_w} l={logic_l} nf=1 ad={logic_p_w*0.29} as={logic_p_w*0.29} pd={2*(logic_p_w+0.29)} ps={2*(logic_p_w+0.29)}
 XMdecidedp2 decided sense_sb vdd vdd sky130_fd_pr__pfet_01v8 w={logic_p_w} l={logic_l} nf=1 ad={logic_p_w*0.29} as={logic_p_w*0.29} pd={2*(logic_p_w+0.29)} ps={2*(logic_p_w+0.29)}
 XMdecidedn1 decided sense_rb decided_mid vss sky130_fd_pr__nfet_01v8 w={logic_n_w} l={logic_l} nf=1 ad={logic_n_w*0.29} as={logic_n_w*0.29} pd={2*(logic_n_w+0.29)} ps={2*(logic_n_w+0.29)}
 XMdecidedn2 decided_mid sense_sb vss vss sky130_fd_pr__nfet_01v8 w={logic_n_w} l={logic_l} nf=1 ad={logic_n_w*0.29} as={logic_n_w*0.29} pd={2*(logic_n_w+0.29)} ps={2*(logic_n_w+0.29)}
+* hold is high from the clock's fall until held falls; held_b on top, so the middle node starts low when
+* the clock's rise lifts it
+XMholdp1 hold_mid held_b vdd vdd sky130_fd_pr__pfet_01v8 w={hold_p_w} l={logic_l} nf=1 ad={hold_p_w*0.29} as={hold_p_w*0.29} pd={2*(hold_p_w+0.29)} ps={2*(hold_p_w+0.29)}
+XMholdp2 hold clock hold_mid vdd sky130_fd_pr__pfet_01v8 w={hold_p_w} l={logic_l} nf=1 ad={hold_p_w*0.29} as={hold_p_w*0.29} pd={2*(hold_p_w+0.29)} ps={2*(hold_p_w+0.29)}
+XMholdn1 hold held_b vss vss sky130_fd_pr__nfet_01v8 w={logic_n_w} l={logic_l} nf=1 ad={logic_n_w*0.29} as={logic_n_w*0.29} pd={2*(logic_n_w+0.29)} ps={2*(logic_n_w+0.29)}
+XMholdn2 hold clock vss vss sky130_fd_pr__nfet_01v8 w={logic_n_w} l={logic_l} nf=1 ad={logic_n_w*0.29} as={logic_n_w*0.29} pd={2*(logic_n_w+0.29)} ps={2*(logic_n_w+0.29)}
 XMequalize inp decided inn vss sky130_fd_pr__nfet_01v8 w={equalize_w} l={equalize_l} nf=1 ad={equalize_w*0.29} as={equalize_w*0.29} pd={2*(equalize_w+0.29)} ps={2*(equalize_w+0.29)}
+XMequalizehold inp hold inn vss sky130_fd_pr__nfet_01v8 w={equalize_w} l={equalize_l} nf=1 ad={equalize_w*0.29} as={equalize_w*0.29} pd={2*(equalize_w+0.29)} ps={2*(equalize_w+0.29)}
 
 * ESTIMATED ROUTES
 * 0.15 fF/um of metal1 inside the cell, about 15 x 10 um
@@ -118,9 +156,12 @@ Cwire_integrate_s integrate_s vss 1.5f
 Cwire_decide_r decide_r vss 2.25f
 Cwire_decide_s decide_s vss 2.25f
 Cwire_tail tail vss 1.2f
-Cwire_slow slow vss 0.75f
-Cwire_clock_delayed clock_delayed vss 0.75f
 Cwire_clock_nand clock_nand vss 0.75f
+* release delay: ramp, held, held_b and bias_p, 5 um each within the delay
+Cwire_held_b held_b vss 0.75f
+Cwire_ramp ramp vss 0.75f
+Cwire_held held vss 0.75f
+Cwire_bias_p bias_p vss 0.75f
 Cwire_clock clock vss 0.75f
 * resetb: tail gate and four reset switches, 15 um
 Cwire_resetb resetb vss 2.25f
@@ -128,6 +169,7 @@ Cwire_sense_rb sense_rb vss 0.75f
 Cwire_sense_sb sense_sb vss 0.75f
 Cwire_set_r set_r vss 0.75f
 Cwire_set_s set_s vss 0.75f
-* decided: NAND beside the sense inverters to the equalizer between the inputs, 10 um
+* decided and hold: gates beside the sense inverters to the equalizers between the inputs, 10 um
 Cwire_decided decided vss 1.5f
+Cwire_hold hold vss 1.5f
 .ends latch

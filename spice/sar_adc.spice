@@ -31,7 +31,7 @@ Xdrv_n0 ndrv0 n0 vrefp vss driver weight=1
 
 * COMPARATOR
 Xpre xp xn pre_p pre_n ibias aon vdd vss preamp
-Xlatch pre_p pre_n clk aon cmp cmpb vdd vss latch
+Xlatch pre_p pre_n clk aon ibias cmp cmpb vdd vss latch
 * cmpb has no other load, so it gets the controller's receiver, as cmp does
 Xload_cmpb cmpb cmpb_load vdd vss ctrl_receiver
 
@@ -96,7 +96,7 @@ Cwire_cmp cmp vss 15f
 Cwire_cmpb cmpb vss 15f
 * clock pin to the latch's clock gate, 100 um
 Cwire_clk clk vss 15f
-* bias pin to the preamplifier, 100 um
+* bias pin to the preamplifier and the latch beside it, 100 um
 Cwire_ibias ibias vss 15f
 
 * CONTROLLER

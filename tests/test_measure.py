@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from camber import convert, wake
+from camber import convert, msb_step, wake
 from camber.converter import CODE_BITS, read_codes, read_probes
 from camber.reference import code_difference
 from camber.static import INPUTS, LSB, STEP, TransferError, input_name, line_error, mid_code
@@ -143,6 +143,17 @@ class IdealCode(unittest.TestCase):
         self.assertEqual(input_name(-1.1), "m1100mv")
         self.assertEqual(input_name(0.22), "p0220mv")
         self.assertEqual(input_name(mid_code(512)), "p0001p21mv")
+
+
+class MsbStepInputs(unittest.TestCase):
+    def test_ends_and_codes_inside_the_quarter_carries(self):
+        self.assertEqual([ideal_code(v) for v in msb_step.INPUTS], [57, 257, 766, 966])
+        self.assertEqual(len(set(input_name(v) for v in msb_step.INPUTS)), 4)
+
+    def test_residue_after_the_msb_step_is_one_and_a_half_codes(self):
+        # the code's centre lies 1.5 codes inside the quarter-scale carry on its own side
+        self.assertAlmostEqual(msb_step.INPUTS[1] / STEP + 512 - 256, 1.5)
+        self.assertAlmostEqual(768 - (msb_step.INPUTS[2] / STEP + 512), 1.5)
 
 
 class ConvertInputs(unittest.TestCase):

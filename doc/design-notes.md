@@ -14,13 +14,20 @@ We keep here each failure we met while building the converter, with its cause an
 - **Latch tail as a switch at the new input level.** Once the preamplifier's output level fell to 0.36 to 0.51 V (F1), the minimum-length 4.5 um tail left the latch's pair at a gm/ID near 2 at ff_hot, so the current-factor mismatch over that overdrive took the lone latch's sigma to 9.9 mV, and the integrating nodes dipped to -0.75 V below vss at the clock's rise (a deck of the lone latch, ff_hot). The tail is now the pair's current source, 0.84/1 um for 16.1 uA at tt with its gate at vss, gm/ID 7 on each side. Over 21 paired samples at ff_hot (the lone-latch deck) tails for gm/ID 3, 7 and 9 gave 9.6, 6.9 and 6.5 mV, and 2.8, 5.8 and 8.0 ns for 3 mV at ss_cold. The dip is now -0.21 V at ff_hot and -0.12 V at ss_hot, and the latch resolves 3 mV in 5.88 ns at ss_cold (`make crossings`, latch bench).
 - **Preamplifier slow to recover from a large input.** With the loads at 1/16 of the branch, the static row read 5.71 LSB and the convert row 5.64 LSB at tt (CI run of commit 02f086a): codes near mid-scale came out 6 LSB off. A decision of +29 mV at x left the preamplifier's low output at 0.16 V, its sources in triode and its diode off; on the next input of -5.5 mV the low side rose with only about 1.7 uA into some 260 fF of pair drain, load gate and route, 5 mV a ns, and at the next edge its output still read +17 mV where it should have read -47 mV (a probed converter run at tt, -0.22 V in). A load share large enough to recover in time would cost the gain that F1 needs. The latch now shorts its inputs, the preamplifier's outputs, with a 1/0.15 um NMOS from its decision until its reset (section EQUALIZER of the latch), so each decision starts the preamplifier from balance. The same input now reads code 421, its ideal, and the static bench reads 0.3837 LSB at tt and 0.325 LSB at fs_hot on the extracted core (signoff sim, static). This changed the latch's topology; its review is in the design review, cases E1 to E6.
 - **Preamplifier collapsed during the array's transient.** With the equalizer opening at the clock's fall, the convert row read 0.868 LSB at tt and at ss_cold (signoff sim, convert): each input beside the quarter-scale and eighth-scale carries read the carry's lower code on the negative side and the upper one on the positive side. The controller switches the array at that same fall, so after the MSB step of 279 mV x swept down to -0.575 mV over some 12 ns, the preamplifier's low side collapsed to 0.067 V on the way, and at the next edge its output still read +180 mV (a probed converter run at tt, -0.618 V in). The latch's clock now passes a slow inverter after its gate (section CLOCK DELAY): it evaluates and resets 6.5 to 14.5 ns after the clock's edges, so the equalizer holds the preamplifier balanced while the array settles and the preamplifier keeps about a half period before the decision. The convert row reads 0.4216 LSB at tt, and 0.4216 LSB at ss_hot outside the row's corner (signoff sim, convert), every carry on its ideal side. The latch bench's clock-to-output time, which now holds the delay, is 8.6 ns at ff_hot to 19.9 ns at ss_cold, 11 ns or more before the controller samples cmp at the fall (latch bench, `python3 -m camber.run`). Its first cut put the delay ahead of the clock gate, and the disabled latch then drew 1.19 uA at tt with the clock running (latch bench, i_gated_na); the gate now comes first and it draws 2 nA at tt and 0.21 uA at ff_hot (latch bench), and the powerdown bench reads 0.52 uA at ff_hot (signoff sim, powerdown). The delay's review is in the design review, cases D1 to D5.
-- **Open: the latch's delay follows the supply, the array does not.** The review of the delay stepped the MSB on the extracted array through its drivers and found the next decision's threshold moved by -4.14 to -4.38 mV at x at fs, 1.98 V, -40 C (3.6 LSB) and by -2.2 mV at tt, 1.98 V, -40 C (Design review, case D1). The slow inverter's delay halves from 1.62 to 1.98 V, while the drivers, whose gates swing to vrefp, settle the array no faster, so the equalizer opens at 6.9 ns while x is still 13 mV away at 10.8 ns. A longer delay mends that case but leaves 3.45 ns before the controller samples at ss_cold. The fix we expect to take is an equalizer release that does not follow the supply (a delay from the ibias mirror, or an edge of its own); it is not built yet and the case stands in `signoff/pending`, with the delay node's excursion past the rails (case D3).
+- **The latch's delay followed the supply, the array did not.** The review of the delay stepped the MSB on the extracted array through its drivers and found the next decision's threshold moved by -4.14 to -4.38 mV at x at fs, 1.98 V, -40 C (3.6 LSB) and by -2.2 mV at tt, 1.98 V, -40 C (Design review, case D1). The slow inverter's delay halves from 1.62 to 1.98 V, while the drivers, whose gates swing to vrefp, settle the array no faster, so the equalizer opens at 6.9 ns while x is still 13 mV away at 10.8 ns. A longer delay mends that case but leaves 3.45 ns before the controller samples at ss_cold. The release delay below replaced it.
 
 - **Preamplifier pair out of saturation at fs_hot (the Design review, section Review of the first circuits, F1).** At fs, 1.62 V, 85 C and x = 0.14 V the headroom bench read a pair margin of -73 mV and a gain of 1.35, and the offset row read -16.0 mV at 3 sigma over 50 samples. The load diodes' Vgs there was 0.593 V against a pair Vsg of 0.571 V, so the pair's drains sat above x plus its threshold. We cut the loads' share of each branch from 1/8 to 1/16 and widened them to 12/1 um, so their Vgs at fs_hot stays under 0.42 V while the gain stays near 7 (load gm/ID 20.8 against the pair's 9.6). The headroom bench now reads a gain of at least 6.07 and a pair margin of 93 mV at fs_hot, and 7.07 and 156 mV at ff, 1.62 V, 85 C (signoff sim, headroom). The output level, which is the latch's input level, fell from 0.55 to 0.63 V to 0.36 to 0.51 V.
 - **Loads fed by a current difference.** A load carries the tail's half less its sources, so a ratio error between the PMOS and NMOS mirrors reaches it multiplied by the split. Twenty seeded runs of the 1/8 cell at tt read tails of 35.7 to 42.9 uA and load currents of 0.50 to 4.07 uA. The reference now takes 8.9 uA in four units and the PMOS units are 8/2 um, and the load current's sigma at tt is 0.24 uA on about 1.1 uA (preamplifier bench, 20 seeds).
 - **Gain 5.48 at fs_hot with short current sources.** With 1/6 um NMOS units and an 8/1 um load the sources sat near their Vdsat at x = 0.14 V, and at ff_hot the load carried 1.69 uA instead of 1.25 uA (headroom bench). The units are now 2/8 um.
 - **Tail 40.2 uA at ff, 1.98 V, 85 C with passives high** (`make crossings`, preamplifier bench), over the 40 uA budget, with eight bias units. The host's 10 uA now feeds nine, which sets the tail at 35.6 uA.
 - **Latch noise integration gain read too late.** The noise bench first read the latch's integration gain when the decision nodes' mean reached 0.1 V and got 0.63 at ss_hot, because the integrating nodes had by then run up to the tail and their difference had collapsed. It now takes the largest difference between the tail's turn-on and that point (2.97 at ss_hot). The latch terms are now counted at its input: input pair 0.607 mV, reset kT/C of the integrating nodes 0.493 mV, cross-coupled pairs with the decision nodes' reset 0.825 mV (a hand estimate, (2 + 8 gamma) kT/C), tail negligible (noise bench, ss_hot, before the latch was resized).
+
+- **A release that followed the supply (the design review, D1 to D3).** The slow inverter that delayed the latch's clock halved its delay from 1.62 to 1.98 V, so at fs, 1.98 V, -40 C the equalizer opened before the array had settled after the MSB step and the next threshold moved by 4.1 to 4.4 mV at x. The same delay cost the decision 14.4 ns at ss_cold, and its slow node left the rails by 0.7 V. The latch now evaluates at the clock's rise and resets at its fall, and a second equalizer switch holds from the fall until a ramp, a MIM capacitor charged by a mirror of the host's bias, trips a long NMOS at its Vgs. The release comes 13.1 to 18.9 ns after the fall over five processes, both supply ends, both temperature ends and both passive corners, and the supply moves it by 0.4 ns at most. The threshold after the MSB step moves by +0.003 to +0.023 mV at fs, 1.98 V, -40 C, and cmp is valid 8.93 ns after the rise at ss_cold for 0.1 mV (the review's benches). A row, msb_step, runs the converter at 1.98 V and -40 C at tt and fs_hot on four inputs, the full-scale ends and the codes 1.5 LSB inside the quarter-scale carries; the old latch misses it at 1.64 LSB.
+- **The first ramp drove held below ground.** The ramp ran to vdd, and when it reset the long trip device's channel charge drove held to -0.79 V (tt). A keeper now holds held low once tripped, the ramp stops near the trip level, and held is set before the ramp resets.
+- **Delaying the reset itself left the preamplifier too little time.** With the reset at the end of the release delay, the reset's kick left 0.25 mV at the latch's input against the last decision, and 0.1 mV inputs were read wrong (tt). The reset stays at the fall, and the second equalizer switch takes its kick as common mode.
+- **A three-input gate dipped below ground.** One equalizer driven by a three-input NAND had its inner node at -0.19 V at ff_hot. Two switches, each driven by a two-input gate, replaced it.
+- **A long keeper coupled held's edges into held_b**, up to 2.07 to 2.10 V at ff_hot. The keeper is a minimum device over a long one whose gate is at vdd, and held_b now peaks at 2.017 V.
+- **The mirror floated in sleep (design review, G3).** With en low the mirror's gate was held only by its diode, drifted from 0.92 to 1.27 V over 450 ns at ff_hot and leaked some 40 nA. A PMOS now ties it to vdd while en is low; powerdown reads 0.563 uA at ff_hot (`signoff sim`, powerdown).
 
 ## Sampling switches and drivers
 
