@@ -55,17 +55,17 @@ We keep here each failure we met while building the converter, with its cause an
 
 ## Crossings
 
-Each block's shortest bench ran once, outside CI, at the crossings of the specification's ranges that the five corners do not reach: `make crossings` (`python3 -m camber.crossings switch_tb headroom` and `python3 -m camber.crossings latch_tb preamp_tb`, on the cells of the commit that added the latch's equalizer, with the extracted core). Passives high is the slow end (resistance and capacitance high). Every figure is within its block budget of the architecture (the column heads), so no crossing became a row of its own; fs_hot, the crossing that the first corners missed, is a locked corner. These benches take one block at a time: the review of the latch's delay swept the comparator with the drawn array over five processes, both supply ends and both temperature ends, and found the MSB-step case of the Comparator notes at 1.98 V and -40 C, which stands in `signoff/pending`.
+Each block's shortest bench ran once, outside CI, at the crossings of the specification's ranges that the five corners do not reach: `make crossings` (`python3 -m camber.crossings switch_tb headroom` and `python3 -m camber.crossings latch_tb preamp_tb`, with the extracted core; the switch and headroom columns on the cells of the commit that added the latch's equalizer, the latch and preamplifier columns again on the latch with its release delay, before its mirror got the sleep switch that is off while en is high). Passives high is the slow end (resistance and capacitance high). Every figure is within its block budget of the architecture (the column heads), so no crossing became a row of its own; fs_hot, the crossing that the first corners missed, is a locked corner. These benches take one block at a time: the review of the latch's delay swept the comparator with the drawn array over five processes, both supply ends and both temperature ends, and found the MSB-step case of the Comparator notes at 1.98 V and -40 C. It is mended, and the row msb_step holds it at tt and fs_hot.
 
 | crossing | process, supply, temperature, passives | bootstrap Ron max, ohm (<= 500) | reset Ron, ohm (<= 400) | reset leak, nA (<= 0.5) | hold tau, ns (<= 3) | MSB settle, ns (<= 25) | latch 3 mV, ns (<= 25) | preamp gain (>= 5) | tail, uA (<= 40) | off, uA (<= 0.2) | enable settle, ns (<= 800) | headroom gain min (>= 5) | margin min, mV (>= 0) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | ss, 1.62 V, -40 C, high | 175.9 | 192.8 | 0.0006003 | 1.394 | 17.89 | 5.878 | 12.74 | 34.64 | 3.345e-05 | 601.5 | 10.27 | 228.1 |
-| sf_cold | sf, 1.62 V, -40 C, typical | 148.5 | 144.8 | 0.0006014 | 1.215 | 20.86 | 5.388 | 13.2 | 34.58 | 3.272e-05 | 595.5 | 10.47 | 184.7 |
-| ff_hot_low | ff, 1.62 V, 85 C, low | 208.7 | 215.8 | 0.01233 | 0.8744 | 11.78 | 3.788 | 7.729 | 35.32 | 0.0001261 | 590.5 | 7.069 | 156.3 |
-| fs_hot | fs, 1.62 V, 85 C, high | 252.8 | 245.5 | 0.006882 | 1.313 | 19.37 | 4.37 | 7.561 | 35.34 | 0.0001059 | 602.5 | 6.065 | 93.37 |
-| ss_cold_high | ss, 1.98 V, -40 C, high | 148.9 | 192.8 | 0.0006002 | 1.394 | 17.75 | 2.849 | 9.501 | 35.28 | 4.283e-05 | 570.3 | 8.416 | 353.1 |
-| ff_hot_slow_passives | ff, 1.98 V, 85 C, high | 177.3 | 215.8 | 0.01233 | 1.307 | 14.71 | 2.371 | 6.982 | 35.74 | 0.0001414 | 578.3 | 6.587 | 165.1 |
-| ss_cold_fast_passives | ss, 1.62 V, -40 C, low | 177.9 | 192.8 | 0.0006003 | 0.9326 | 14.56 | 5.878 | 12.74 | 34.64 | 3.345e-05 | 601.5 | 10.27 | 228.1 |
+| ss_cold | ss, 1.62 V, -40 C, high | 175.9 | 192.8 | 0.0006003 | 1.394 | 17.89 | 5.947 | 12.74 | 34.64 | 3.345e-05 | 608.5 | 10.27 | 228.1 |
+| sf_cold | sf, 1.62 V, -40 C, typical | 148.5 | 144.8 | 0.0006014 | 1.215 | 20.86 | 5.44 | 13.2 | 34.58 | 3.272e-05 | 602.5 | 10.47 | 184.7 |
+| ff_hot_low | ff, 1.62 V, 85 C, low | 208.7 | 215.8 | 0.01233 | 0.8744 | 11.78 | 3.824 | 7.729 | 35.32 | 0.0001261 | 598.5 | 7.069 | 156.3 |
+| fs_hot | fs, 1.62 V, 85 C, high | 252.8 | 245.5 | 0.006882 | 1.313 | 19.37 | 4.419 | 7.561 | 35.34 | 0.0001059 | 610.5 | 6.065 | 93.37 |
+| ss_cold_high | ss, 1.98 V, -40 C, high | 148.9 | 192.8 | 0.0006002 | 1.394 | 17.75 | 2.889 | 9.501 | 35.28 | 4.283e-05 | 577.3 | 8.416 | 353.1 |
+| ff_hot_slow_passives | ff, 1.98 V, 85 C, high | 177.3 | 215.8 | 0.01233 | 1.307 | 14.71 | 2.399 | 6.982 | 35.74 | 0.0001414 | 585.3 | 6.587 | 165.1 |
+| ss_cold_fast_passives | ss, 1.62 V, -40 C, low | 177.9 | 192.8 | 0.0006003 | 0.9326 | 14.56 | 5.935 | 12.74 | 34.64 | 3.345e-05 | 608.5 | 10.27 | 228.1 |
 
 An earlier crossing run found the preamplifier's tail at 40.2 uA at ff, 1.98 V, 85 C with passives high; it is mended above (Comparator).
 
