@@ -13,7 +13,7 @@ cases by hand; the later ones ran benches of their own.
 "Covered by" names the run that guards the case: a row of the project's own
 configuration (``signoff/camber-sar.toml``) or of the specification runs in CI;
 a bench outside CI says so. Figures are those of the CI run of commit
-49bad52 (``.ci/run`` on a clean clone, 2026-12-25) unless the column names
+9e3fddd (``.ci/run`` on a clean clone, 2026-12-25) unless the column names
 another run. Status is one of: met (the guard runs and holds), open (the guard
 runs and misses; the case stands in ``signoff/pending``), pending (the guard is
 not built yet and stands in ``signoff/pending``), or kept (the case holds by
@@ -68,7 +68,7 @@ construction, with no figure to judge).
        most 9 mV over a gain of at least 5.
      - row offset at five corners, 50 samples; the bench prints the
        preamplifier's own offset and gain beside the total
-     - -4.59 to 4.82 mV over the five corners
+     - -5.55 to 5.22 mV over the five corners
      - met
    * - R5
      - en falling mid-frame stopped the comparator at once, while the
@@ -132,7 +132,7 @@ construction, with no figure to judge).
        35.6 uA.
      - rows headroom_gain, headroom_margin and offset at fs_hot; ``make
        crossings`` (outside CI) at ff and fs, 1.62 V, 85 C
-     - gain 6.07, margin 93.4 mV, offset -4.49 to 4.74 mV at fs_hot
+     - gain 6.07, margin 93.4 mV, offset -5.55 to 5.22 mV at fs_hot
      - met
    * - F2
      - Most nets carried no estimated wire load.
@@ -292,8 +292,8 @@ construction, with no figure to judge).
      - row msb_step at tt and fs_hot with 1.98 V and -40 C: the full-scale
        ends and the codes 1.5 LSB inside the quarter-scale carries
        (1.64 LSB on the old latch)
-     - threshold move at x +0.003 to +0.023 mV at fs, 1.98 V, -40 C
-       (reviewer's bench); see the table's run for the row
+     - msb_step 0.0733 LSB at tt and fs_hot, 1.98 V, -40 C; threshold move
+       at x +0.003 to +0.023 mV at fs, 1.98 V, -40 C (reviewer's bench)
      - met
    * - D2
      - The clock's rise to a valid cmp at the controller's receiver takes
@@ -376,7 +376,7 @@ construction, with no figure to judge).
      - low
      - A PMOS ties the mirror's gate to vdd while en is low.
      - row powerdown
-     - see the table's run
+     - 0.563 uA at ff_hot
      - met
    * - G4
      - The ramp sources run into the ramp's reset device through the whole
@@ -384,7 +384,7 @@ construction, with no figure to judge).
      - low
      - Not mended; the power row holds.
      - row power
-     - see the table's run
+     - 128.78 uW at tt
      - kept
    * - G5
      - Logic nodes of the latch overshoot the supply at their edges at

@@ -16,7 +16,7 @@ camber-sar is a 10-bit, 1 MS/s fully differential SAR ADC hard IP on SKY130 (sky
 
 The table holds the specification's rows as `signoff run signoff/camber-sar.toml` judges them. The static and convert rows, and every bench that simulates the whole converter, are judged on the drawn and extracted core (`make core`: the capacitor array with its wiring capacitance); the other blocks are simulated from their SPICE netlists with estimated wire loads (signoff prints "on the schematic" for every row in which some block is a schematic). The sndr and inl rows come from the Python model, fitted at each corner from block runs inside its own bench, and the agree row from the same fit inside the static bench. The logic row counts the failed cases of the controller's cocotb bench and Icarus reset test, and the setup, hold and drc rows come from the stock OpenROAD flow. Every row has a figure. The stress row misses and stands in `signoff/pending`.
 
-Figures of the CI run of commit 49bad52 on a clean clone (2026-12-25, `.ci/run`, 8 cores), copied from its `spec/table.md`:
+Figures of the CI run of commit 9e3fddd on a clean clone (2026-12-25, `.ci/run`, 8 cores), copied from its `spec/table.md`:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -24,27 +24,27 @@ Figures of the CI run of commit 49bad52 on a clean clone (2026-12-25, `.ci/run`,
 | six DC inputs across full scale, worst error after offset and gain removal, extracted core (1 LSB = 2.34 mV) | at most 1 | 0.3837 | LSB | tt | 0.325 | 0.3837 | met on the schematic |
 | end of the first correct conversion after enable | at most 2 | 1.6879 | us | ss_cold | 1.6877 | 1.6879 | met on the schematic |
 | three mid-scale codes with Vrefp through 200 ohm against 10 ohm, no buffer | at most 1 | 0 | LSB | ss_hot | 0 | 0 | met on the schematic |
-| analog supply plus reference power at 1 MS/s | at most 300 | 125.05 | uW | tt | 125.05 | 125.05 | met on the schematic |
-| comparator input-referred noise: preamplifier .noise plus latch noise over preamplifier gain | at most 0.6 | 0.1837 | mV | ss_hot | 0.1837 | 0.1837 | met on the schematic |
-| comparator offset, mean plus and minus three sigma over fixed-seed mismatch, no trim | at least -12, at most 12 | 4.8196 | mV | tt, 3sigma of 50 samples | -4.5883 | 4.8196 | met on the schematic |
-| model SNDR near 490 kHz with capacitor mismatch, kT/C, switch resistance, comparator noise and offset, reference settling | at least 55 | 59.616 | dB | ff_hot | 59.616 | 60.415 | met on the schematic |
+| analog supply plus reference power at 1 MS/s | at most 300 | 128.78 | uW | tt | 128.78 | 128.78 | met on the schematic |
+| comparator input-referred noise: preamplifier .noise plus latch noise over preamplifier gain | at most 0.6 | 0.1751 | mV | ss_hot | 0.1751 | 0.1751 | met on the schematic |
+| comparator offset, mean plus and minus three sigma over fixed-seed mismatch, no trim | at least -12, at most 12 | -5.5489 | mV | fs_hot, 3sigma of 50 samples | -5.5489 | 5.2241 | met on the schematic |
+| model SNDR near 490 kHz with capacitor mismatch, kT/C, switch resistance, comparator noise and offset, reference settling | at least 55 | 59.825 | dB | ff_hot | 59.825 | 60.427 | met on the schematic |
 | noise-free model codes against the transistors on the six DC inputs | at most 1 | 1 | LSB | fs_hot | 0 | 1 | met on the schematic |
 | failed cases of the controller's cocotb bench and Icarus reset test | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack of the routed controller at 16 MHz, over the flow's slow and fast corners | at least 0 | 1.797 | ns | tt | 1.797 | 1.797 | met |
 | worst hold slack of the routed controller, over the flow's slow and fast corners | at least 0 | 0.1358 | ns | tt | 0.1358 | 0.1358 | met |
 | DRC errors in the controller's final GDS | at most 0 | 0 |  | tt | 0 | 0 | met |
-| model INL from the ramp record | at most 1 | 0.4192 | LSB | ss_cold | 0.1762 | 0.4192 | met on the schematic (stretch) |
-| analog supply current with the converter disabled | at most 2 | 0.52087 | uA | ff_hot | 0.52087 | 0.52087 | met on the schematic (stretch) |
+| model INL from the ramp record | at most 1 | 0.427 | LSB | ss_cold | 0.1766 | 0.427 | met on the schematic (stretch) |
+| analog supply current with the converter disabled | at most 2 | 0.56293 | uA | ff_hot | 0.56293 | 0.56293 | met on the schematic (stretch) |
 | controller power from the flow at 16 MHz (not part of the 300 uW row) | no limit | 96.484 | uW | tt | 96.484 | 96.484 | measured (stretch) |
 
 The project's own rows (the design review's guards, `signoff/camber-sar.toml`) in the same run:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| preamplifier differential gain, lower of the two ends of the conversion common mode (x at 0.14 and 0.44 V) | at least 5 | 6.065 |  | fs_hot | 6.065 | 10.271 | met on the schematic |
+| preamplifier differential gain, lower of the two ends of the conversion common mode (x at 0.14 and 0.44 V) | at least 5 | 6.0651 |  | fs_hot | 6.0651 | 10.271 | met on the schematic |
 | smallest Vds - Vdsat of every preamplifier device at both ends of the conversion common mode | at least 0 | 93.374 | mV | fs_hot | 93.374 | 247.06 | met on the schematic |
-| x's residual at the sampling edge after a full-scale step, against a copy that tracked for 1.2 us (LSB at x) | at most 0.25 | 1.118e-06 | LSB | ss_hot | 5.6205e-08 | 1.118e-06 | met on the schematic |
-| held difference after the hold switch closes, same step and copy (LSB at x) | at most 0.25 | 0.00045107 | LSB | ss_hot | 9.0074e-05 | 0.00045107 | met on the schematic |
+| x's residual at the sampling edge after a full-scale step, against a copy that tracked for 1.2 us (LSB at x) | at most 0.25 | 1.0825e-06 | LSB | ss_hot | 1.1576e-07 | 1.0825e-06 | met on the schematic |
+| held difference after the hold switch closes, same step and copy (LSB at x) | at most 0.25 | 0.0006315 | LSB | ss_hot | 9.0074e-05 | 0.0006315 | met on the schematic |
 | done pulses of a frame in which en falls after edge 5 and rises again before edge 12 | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | done pulses of a frame in which en falls 10 ns after edge 13 | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | code of the first frame after the cut against the first frame before it, same input | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
@@ -55,6 +55,7 @@ The project's own rows (the design review's guards, `signoff/camber-sar.toml`) i
 | slew violations of the routed controller, slow and fast corners | at most 0 | 0 |  | tt | 0 | 0 | met |
 | capacitance violations of the routed controller, slow and fast corners | at most 0 | 0 |  | tt | 0 | 0 | met |
 | fanout violations of the routed controller | at most 0 | 0 |  | tt | 0 | 0 | met |
+| the whole converter at 1.98 V and -40 C: full-scale ends and the codes 1.5 LSB inside the quarter-scale carries, worst error after offset and gain removal, extracted core (1 LSB = 2.34 mV) | at most 1 | 0.0733 | LSB | tt temp=-40 vdd=1.98 | 0.0733 | 0.0733 | met on the schematic |
 
 The drawn core, `signoff run signoff/cdac.toml` in the same run: DRC and LVS (Magic, netgen) and C-only extraction pass, and the worst bit weight of the extracted array against the binary ratio is 0.0167 LSB (at most 0.25). The array with its dummy ring is 169.7 x 215.6 um (36586 um^2).
 
@@ -105,7 +106,7 @@ make datasheet           # doc/datasheet.md from the figures of the last signoff
 
 ngspice 45 with XSPICE d_cosim and its Icarus shim (ivlng.vpi), Icarus Verilog 13, Yosys with read_slang, Magic, netgen and KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` (sky130hd), Python 3 with NumPy, gdstk, matplotlib, pytest and cocotb 2.1, GNU make, and the sky130A PDK under `$PDK_ROOT`. The project's sign-off is `signoff`, a tool the project needs but does not contain: `make test` runs `signoff run signoff/cdac.toml` and `signoff run signoff/camber-sar.toml`, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`. CI (`.ci/run`) installs what is missing, checks for every tool it calls, builds the controller for co-simulation and runs `make test`.
 
-The CI run of commit 49bad52 took 21.2 minutes (1272 s) of wall time on 8 cores, which another job shared at the time (a helper's benches, up to three processes), and 124.1 minutes (7336 s user, 109 s sys) of CPU time (user plus sys, `time bash .ci/run`), within the project's budget of 200 CPU minutes, which a 2-core machine of 120 minutes needs. The controller's flow inside it took 145 s of wall time and 127 s of CPU (the flow bench's own flow_wall_s and flow_cpu_s). The run of commit ec1f194 had taken 213.2 CPU minutes; the offset bench's search, which replaced its two ramps, brought it under the budget.
+The CI run of commit 9e3fddd took 19.0 minutes (1138 s) of wall time on 8 cores and 140.2 minutes (8307 s user, 106 s sys) of CPU time (user plus sys, `time bash .ci/run`), within the project's budget of 200 CPU minutes, which a 2-core machine of 120 minutes needs. The controller's flow inside it took 184 s of wall time and 127 s of CPU (the flow bench's own flow_wall_s and flow_cpu_s). The run of commit ec1f194 had taken 213.2 CPU minutes; the offset bench's search, which replaced its two ramps, brought it under the budget.
 
 ## Documents
 

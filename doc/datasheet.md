@@ -1,6 +1,6 @@
 # camber-sar datasheet
 
-Written by `make datasheet` (camber/datasheet.py) from the figures of the CI run of commit 49bad52 on a clean clone (2026-12-25). Each figure says whether it comes from the model, the schematic or the extracted layout.
+Written by `make datasheet` (camber/datasheet.py) from the figures of the CI run of commit 9e3fddd on a clean clone (2026-12-25). Each figure says whether it comes from the model, the schematic or the extracted layout.
 
 camber-sar is a 10-bit, 1 MS/s fully differential SAR ADC hard IP on SKY130 for the housekeeping channel of a power-management chip. It converts rail, current-sense and die-temperature voltages in short bursts and sleeps between them. Its capacitor array uses switchback switching: the MSB's bottom plates are precharged to Vrefp while tracking, the first decision switches nothing, and each later decision switches one capacitor on one side, so the comparator's common mode falls once and climbs back. A synchronous controller runs each conversion in 16 cycles of a 16 MHz clock.
 
@@ -10,7 +10,7 @@ camber-sar is a 10-bit, 1 MS/s fully differential SAR ADC hard IP on SKY130 for 
 |---|---|---|
 | vinp, vinn | analog in | input, +-1.2 V differential at 0.6 V common mode, through the source's 50 ohm |
 | vrefp | analog in | reference, 1.2 V; Vrefn is vss |
-| ibias | analog in | 10 uA into the cell, on while en or busy is high |
+| ibias | analog in | 10 uA into the cell, settled within 0.8 us of en rising and on while en or busy is high |
 | clk | digital in | 16 MHz, 16 cycles a conversion |
 | rst_n | digital in | asynchronous reset, low active |
 | en | digital in | enable, synchronised inside; a frame in flight finishes; must be driven, as the analog blocks' enable is en or busy |
@@ -36,7 +36,7 @@ The corners judged are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V,
 
 ## Results
 
-The specification's rows, as signoff judged them in the CI run of commit 49bad52 on a clean clone (2026-12-25). Worst is over every corner the row names; "extracted core" means the capacitor array is the C-only extraction of its layout and the other blocks are transistor schematics with estimated wire loads.
+The specification's rows, as signoff judged them in the CI run of commit 9e3fddd on a clean clone (2026-12-25). Worst is over every corner the row names; "extracted core" means the capacitor array is the C-only extraction of its layout and the other blocks are transistor schematics with estimated wire loads.
 
 | row | limit | worst | unit | where | from | status |
 |---|---|---|---|---|---|---|
@@ -44,26 +44,26 @@ The specification's rows, as signoff judged them in the CI run of commit 49bad52
 | static | at most 1 | 0.3837 | LSB | tt | transistors, extracted core | met |
 | wake | at most 2 | 1.688 | us | ss_cold | transistors, extracted core | met |
 | reference | at most 1 | 0 | LSB | ss_hot | transistors, extracted core | met |
-| power | at most 300 | 125.1 | uW | tt | transistors, extracted core | met |
-| noise | at most 0.6 | 0.1837 | mV | ss_hot | transistors, schematic (.noise estimate) | met |
-| offset | -12 to 12 | 4.82 | mV | tt, 3sigma of 50 samples | transistors, schematic | met |
-| sndr | at least 55 | 59.62 | dB | ff_hot | model | met |
+| power | at most 300 | 128.8 | uW | tt | transistors, extracted core | met |
+| noise | at most 0.6 | 0.1751 | mV | ss_hot | transistors, schematic (.noise estimate) | met |
+| offset | -12 to 12 | -5.549 | mV | fs_hot, 3sigma of 50 samples | transistors, schematic | met |
+| sndr | at least 55 | 59.83 | dB | ff_hot | model | met |
 | agree | at most 1 | 1 | LSB | fs_hot | model against transistors, extracted core | met |
 | logic | at most 0 | 0 |  | tt | RTL (cocotb and Icarus) | met |
 | setup | at least 0 | 1.797 | ns | tt | routed controller (OpenROAD) | met |
 | hold | at least 0 | 0.1358 | ns | tt | routed controller (OpenROAD) | met |
 | drc | at most 0 | 0 |  | tt | routed controller (OpenROAD) | met |
-| inl | at most 1 | 0.4192 | LSB | ss_cold | model | met (stretch) |
-| powerdown | at most 2 | 0.5209 | uA | ff_hot | transistors, extracted core | met (stretch) |
+| inl | at most 1 | 0.427 | LSB | ss_cold | model | met (stretch) |
+| powerdown | at most 2 | 0.5629 | uA | ff_hot | transistors, extracted core | met (stretch) |
 | logic_power | measured | 96.48 | uW | tt | routed controller (OpenROAD) | measured (stretch) |
 
 ## Power
 
 | part | uW | from |
 |---|---|---|
-| analog supply (preamplifier and its bias, latch, bootstrapped switches) | 108.4 | power bench, tt, extracted core |
+| analog supply (preamplifier and its bias, latch, bootstrapped switches) | 112.2 | power bench, tt, extracted core |
 | reference (precharge, the drivers' switching, hold switch) | 16.6 | power bench, tt, extracted core |
-| analog total (the specification's 300 uW row) | 125.1 | power bench, tt, extracted core |
+| analog total (the specification's 300 uW row) | 128.8 | power bench, tt, extracted core |
 | controller at 16 MHz | 96.5 | flow bench, routed controller |
 
 ## Area
@@ -78,17 +78,17 @@ The specification's rows, as signoff judged them in the CI run of commit 49bad52
 
 ![transfer](transfer.png)
 
-Error of the six static inputs after the offset and gain fit, at each corner, transistors with the extracted core (CI run of commit 49bad52 on a clean clone (2026-12-25)).
+Error of the six static inputs after the offset and gain fit, at each corner, transistors with the extracted core (CI run of commit 9e3fddd on a clean clone (2026-12-25)).
 
 | corner | SNDR (dB) | SFDR (dB) | ENOB | INL (LSB) | DNL (LSB) |
 |---|---|---|---|---|---|
-| tt | 60.19 | 82.21 | 9.71 | 0.19 | 0.13 |
-| ss_hot | 60.28 | 82.07 | 9.72 | 0.18 | 0.13 |
-| ss_cold | 60.41 | 81.92 | 9.74 | 0.42 | 0.37 |
-| ff_hot | 59.62 | 81.61 | 9.61 | 0.18 | 0.16 |
-| fs_hot | 59.67 | 82.83 | 9.62 | 0.19 | 0.13 |
+| tt | 60.32 | 82.55 | 9.73 | 0.18 | 0.13 |
+| ss_hot | 60.39 | 82.18 | 9.74 | 0.18 | 0.12 |
+| ss_cold | 60.43 | 81.92 | 9.75 | 0.43 | 0.38 |
+| ff_hot | 59.83 | 81.66 | 9.65 | 0.18 | 0.15 |
+| fs_hot | 59.96 | 82.72 | 9.67 | 0.20 | 0.15 |
 
-Model, fitted at each corner from block runs inside the model bench (CI run of commit 49bad52 on a clean clone (2026-12-25)).
+Model, fitted at each corner from block runs inside the model bench (CI run of commit 9e3fddd on a clean clone (2026-12-25)).
 
 ![spectrum](spectrum.png)
 
@@ -123,8 +123,8 @@ The switching sequence is that of the published 90 nm, 1.0 V converter ("Low Pow
 | rate | 30 MS/s | 1 MS/s |
 | capacitors | metal-oxide-metal, Csp 400 fF, unit 5 fF | MIM, Cs 496 units of 2 x 2 um |
 | controller | asynchronous | synchronous, 16 cycles at 16 MHz |
-| SNDR | 56.89 dB at 0.5 MHz (measured) | 59.62 dB at 489.9 kHz, worst corner (model) |
-| power | 0.98 mW | 125.1 uW analog and reference at tt, 96.5 uW controller |
+| SNDR | 56.89 dB at 0.5 MHz (measured) | 59.83 dB at 489.9 kHz, worst corner (model) |
+| power | 0.98 mW | 128.8 uW analog and reference at tt, 96.5 uW controller |
 
 The published figures are those of its specification summary (section 4, Table I).
 
@@ -135,7 +135,7 @@ No block has a feedback amplifier or a self-biased circuit: the preamplifier is 
 Rows and parts that stand in the pending list of the sign-off, each with its reason:
 
 - `camber-sar:spec:stress_vmax`: 2.023 V at ff_hot against 1.98 V, open after three recorded attempts (design notes, Sampling switches and drivers): the bootstrap's feed pair, gate at vdd over the boost capacitor's bottom plate, and the overshoot of the vdd-level control lines on the level-down inverters' inputs (design review, case L1)
-- `review:D1`: after the MSB step the latch's equalizer opens before the array has settled at 1.98 V and -40 C: the next decision's threshold moves by -4.14 to -4.38 mV at x at fs, 1.98 V, -40 C (3.6 LSB) and -2.2 mV at tt, 1.98 V, -40 C, against -0.41 to -0.46 mV at tt, 1.8 V (design review, case D1: the latch's clock delay halves from 1.62 to 1.98 V, the array's drivers swing to vrefp); not mended, and no row holds this crossing yet
-- `review:D2`: the latch's clock delay leaves 8.39 ns between a valid cmp for 0.1 mV and the controller's sampling edge at ss_cold (design review, case D2)
-- `review:D3`: the latch's delay node leaves the rails every cycle, -0.704 to 2.357 V at ff_hot, about 2.68 V on the sharpening PMOS against the 1.98 V device limit (design review, case D3); the stress row measures the switches and drivers only
 - `logic:reset-undriven-en`: three reset cases stay in as listed misses (tests/logic/misses.txt): with en undriven, aon, which is en or busy, is unknown after reset; the host must drive en, and the logic bench prints them as listed_misses = 3 beside failures
+- `review:G1`: the latch's release delay leaves under 2x against the array's settling after the MSB step at the slow, hot corners: it opens 18.4 ns after the fall at fs_hot, where x reaches 1/4 LSB at 21.2 ns, and 18.9 ns at ss_hot against 19.6 ns (design review, case G1); no row holds decision 2 after a full-scale step at those corners
+- `review:G2`: the release delay goes as the inverse of the host's bias: under about 60 % of 10 uA it reaches the next rise at ss_cold and the latch decides on a shorted input; a bias ramping over 1 us leaves one cycle to spare before the first decision (design review, case G2)
+- `review:G5`: logic nodes of the latch overshoot the supply at their edges at ff_hot, up to 2.137 V (the output NOR's series nodes), with no device-by-device check (design review, case G5)

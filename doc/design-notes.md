@@ -22,7 +22,7 @@ We keep here each failure we met while building the converter, with its cause an
 - **Tail 40.2 uA at ff, 1.98 V, 85 C with passives high** (`make crossings`, preamplifier bench), over the 40 uA budget, with eight bias units. The host's 10 uA now feeds nine, which sets the tail at 35.6 uA.
 - **Latch noise integration gain read too late.** The noise bench first read the latch's integration gain when the decision nodes' mean reached 0.1 V and got 0.63 at ss_hot, because the integrating nodes had by then run up to the tail and their difference had collapsed. It now takes the largest difference between the tail's turn-on and that point (2.97 at ss_hot). The latch terms are now counted at its input: input pair 0.607 mV, reset kT/C of the integrating nodes 0.493 mV, cross-coupled pairs with the decision nodes' reset 0.825 mV (a hand estimate, (2 + 8 gamma) kT/C), tail negligible (noise bench, ss_hot, before the latch was resized).
 
-- **A release that followed the supply (the design review, D1 to D3).** The slow inverter that delayed the latch's clock halved its delay from 1.62 to 1.98 V, so at fs, 1.98 V, -40 C the equalizer opened before the array had settled after the MSB step and the next threshold moved by 4.1 to 4.4 mV at x. The same delay cost the decision 14.4 ns at ss_cold, and its slow node left the rails by 0.7 V. The latch now evaluates at the clock's rise and resets at its fall, and a second equalizer switch holds from the fall until a ramp, a MIM capacitor charged by a mirror of the host's bias, trips a long NMOS at its Vgs. The release comes 13.1 to 18.9 ns after the fall over five processes, both supply ends, both temperature ends and both passive corners, and the supply moves it by 0.4 ns at most. The threshold after the MSB step moves by +0.003 to +0.023 mV at fs, 1.98 V, -40 C, and cmp is valid 8.93 ns after the rise at ss_cold for 0.1 mV (the review's benches). A row, msb_step, runs the converter at 1.98 V and -40 C at tt and fs_hot on four inputs, the full-scale ends and the codes 1.5 LSB inside the quarter-scale carries; the old latch misses it at 1.64 LSB.
+- **A release that followed the supply (the design review, D1 to D3).** The slow inverter that delayed the latch's clock halved its delay from 1.62 to 1.98 V, so at fs, 1.98 V, -40 C the equalizer opened before the array had settled after the MSB step and the next threshold moved by 4.1 to 4.4 mV at x. The same delay cost the decision 14.4 ns at ss_cold, and its slow node left the rails by 0.7 V. The latch now evaluates at the clock's rise and resets at its fall, and a second equalizer switch holds from the fall until a ramp, a MIM capacitor charged by a mirror of the host's bias, trips a long NMOS at its Vgs. The release comes 13.1 to 18.9 ns after the fall over five processes, both supply ends, both temperature ends and both passive corners, and the supply moves it by 0.4 ns at most. The threshold after the MSB step moves by +0.003 to +0.023 mV at fs, 1.98 V, -40 C, and cmp is valid 8.93 ns after the rise at ss_cold for 0.1 mV (the review's benches). A row, msb_step, runs the converter at 1.98 V and -40 C at tt and fs_hot on four inputs, the full-scale ends and the codes 1.5 LSB inside the quarter-scale carries; the old latch misses it at 1.64 LSB. In the CI run of commit 9e3fddd the row reads 0.0733 LSB at both, power 128.78 uW at tt (125.05 before), noise 0.175 mV at ss_hot, and offset -5.55 to +5.22 mV at 3 sigma over the five corners (-4.59 to +4.82 before). The offset's wider spread is within the row, and its cause is not traced yet.
 - **The first ramp drove held below ground.** The ramp ran to vdd, and when it reset the long trip device's channel charge drove held to -0.79 V (tt). A keeper now holds held low once tripped, the ramp stops near the trip level, and held is set before the ramp resets.
 - **Delaying the reset itself left the preamplifier too little time.** With the reset at the end of the release delay, the reset's kick left 0.25 mV at the latch's input against the last decision, and 0.1 mV inputs were read wrong (tt). The reset stays at the fall, and the second equalizer switch takes its kick as common mode.
 - **A three-input gate dipped below ground.** One equalizer driven by a three-input NAND had its inner node at -0.19 V at ff_hot. Two switches, each driven by a two-input gate, replaced it.
