@@ -1,5 +1,6 @@
 """MSB-step bench: inputs just inside the quarter-scale carries, where the decision after the MSB step is small."""
 
+import argparse
 import sys
 
 from .static import INPUTS as STATIC_INPUTS
@@ -9,12 +10,26 @@ from .static import measure, mid_code
 # comparator that keeps part of its last decision reads wrong: the code then lands on the carry. The ends
 # of full scale hold the fitted gain, so the two errors cannot pass as a gain error.
 CODES = (257, 766)
+CARRIES = (256, 768)
 
-INPUTS = (STATIC_INPUTS[0],) + tuple(mid_code(code) for code in CODES) + (STATIC_INPUTS[-1],)
+
+def inputs(codes):
+    return (STATIC_INPUTS[0],) + tuple(mid_code(code) for code in codes) + (STATIC_INPUTS[-1],)
 
 
-def main():
-    return measure("msb_step", INPUTS)
+INPUTS = inputs(CODES)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--name", default="msb_step", help="bench name, for the run folder")
+    parser.add_argument("--codes", type=int, nargs=2, default=CODES, metavar="CODE",
+                        help="one code above the 256 carry and one below the 768 carry")
+    arguments = parser.parse_args(argv)
+    low, high = arguments.codes
+    if not (CARRIES[0] <= low < 512 and 512 <= high < CARRIES[1]):
+        parser.error(f"codes {low} and {high} do not lie just inside the carries at {CARRIES[0]} and {CARRIES[1]}")
+    return measure(arguments.name, inputs((low, high)))
 
 
 if __name__ == "__main__":

@@ -351,12 +351,15 @@ construction, with no figure to judge).
        input edge). The decisions after the step at fs_hot were right for
        residues of -0.93 and +0.06 mV at x.
      - medium
-     - Not mended. A longer ramp takes the preamplifier's time before the
-       rise (12.3 to 17 ns now). Suggested: a faster MSB driver at fs_hot
-       and ss_hot, or a delay from a replica of the driver and its bit.
-     - rows static and convert; row msb_step at 1.98 V and -40 C only
-     - no row holds decision 2 after a full-scale step at fs_hot
-     - open
+     - Not mended: the margin stays under 2x. A longer ramp takes the
+       preamplifier's time before the rise (12.3 to 17 ns now). Suggested:
+       a faster MSB driver at fs_hot and ss_hot, or a delay from a replica
+       of the driver and its bit.
+     - row msb_step_hot at ss_hot and fs_hot: the full-scale ends and the
+       codes half an LSB inside the quarter-scale carries
+     - codes 256 and 767 right at both corners; 0.0735 LSB at ss_hot,
+       0.515 LSB at fs_hot, from its ends (``signoff sim``)
+     - met
    * - G2
      - The delay goes as the inverse of the host's bias current. Under
        about 60 % of 10 uA the release reaches the next rise at ss_cold and

@@ -155,6 +155,16 @@ class MsbStepInputs(unittest.TestCase):
         self.assertAlmostEqual(msb_step.INPUTS[1] / STEP + 512 - 256, 1.5)
         self.assertAlmostEqual(768 - (msb_step.INPUTS[2] / STEP + 512), 1.5)
 
+    def test_half_code_residue_inputs(self):
+        self.assertEqual([ideal_code(v) for v in msb_step.inputs((256, 767))], [57, 256, 767, 966])
+        self.assertAlmostEqual(768 - (msb_step.inputs((256, 767))[2] / STEP + 512), 0.5)
+
+    def test_codes_outside_the_carries_refused(self):
+        with self.assertRaises(SystemExit):
+            msb_step.main(["--codes", "255", "766"])
+        with self.assertRaises(SystemExit):
+            msb_step.main(["--codes", "257", "768"])
+
 
 class ConvertInputs(unittest.TestCase):
     def test_sixteen_with_the_static_six(self):
