@@ -13,7 +13,7 @@ cases by hand; the later ones ran benches of their own.
 "Covered by" names the run that guards the case: a row of the project's own
 configuration (``signoff/camber-sar.toml``) or of the specification runs in CI;
 a bench outside CI says so. Figures are those of the CI run of commit
-9e3fddd (``.ci/run`` on a clean clone, 2026-12-25) unless the column names
+109d53e (``.ci/run`` on a clean clone, 2026-12-25) unless the column names
 another run. Status is one of: met (the guard runs and holds), open (the guard
 runs and misses; the case stands in ``signoff/pending``), pending (the guard is
 not built yet and stands in ``signoff/pending``), or kept (the case holds by
@@ -358,7 +358,7 @@ construction, with no figure to judge).
      - row msb_step_hot at ss_hot and fs_hot: the full-scale ends and the
        codes half an LSB inside the quarter-scale carries
      - codes 256 and 767 right at both corners; 0.0735 LSB at ss_hot,
-       0.515 LSB at fs_hot, from its ends (``signoff sim``)
+       0.515 LSB at fs_hot, from its ends
      - met
    * - G2
      - The delay goes as the inverse of the host's bias current. Under

@@ -16,7 +16,7 @@ camber-sar is a 10-bit, 1 MS/s fully differential SAR ADC hard IP on SKY130 (sky
 
 The table holds the specification's rows as `signoff run signoff/camber-sar.toml` judges them. The static and convert rows, and every bench that simulates the whole converter, are judged on the drawn and extracted core (`make core`: the capacitor array with its wiring capacitance); the other blocks are simulated from their SPICE netlists with estimated wire loads (signoff prints "on the schematic" for every row in which some block is a schematic). The sndr and inl rows come from the Python model, fitted at each corner from block runs inside its own bench, and the agree row from the same fit inside the static bench. The logic row counts the failed cases of the controller's cocotb bench and Icarus reset test, and the setup, hold and drc rows come from the stock OpenROAD flow. Every row has a figure. The stress row misses and stands in `signoff/pending`.
 
-Figures of the CI run of commit 9e3fddd on a clean clone (2026-12-25, `.ci/run`, 8 cores), copied from its `spec/table.md`:
+Figures of the CI run of commit 109d53e on a clean clone (2026-12-25, `.ci/run`, 8 cores), copied from its `spec/table.md`:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -56,6 +56,7 @@ The project's own rows (the design review's guards, `signoff/camber-sar.toml`) i
 | capacitance violations of the routed controller, slow and fast corners | at most 0 | 0 |  | tt | 0 | 0 | met |
 | fanout violations of the routed controller | at most 0 | 0 |  | tt | 0 | 0 | met |
 | the whole converter at 1.98 V and -40 C: full-scale ends and the codes 1.5 LSB inside the quarter-scale carries, worst error after offset and gain removal, extracted core (1 LSB = 2.34 mV) | at most 1 | 0.0733 | LSB | tt temp=-40 vdd=1.98 | 0.0733 | 0.0733 | met on the schematic |
+| the whole converter: full-scale ends and the codes half an LSB inside the quarter-scale carries, worst error after offset and gain removal, extracted core (1 LSB = 2.34 mV) | at most 1 | 0.515 | LSB | fs_hot | 0.0735 | 0.515 | met on the schematic |
 
 The drawn core, `signoff run signoff/cdac.toml` in the same run: DRC and LVS (Magic, netgen) and C-only extraction pass, and the worst bit weight of the extracted array against the binary ratio is 0.0167 LSB (at most 0.25). The array with its dummy ring is 169.7 x 215.6 um (36586 um^2).
 
@@ -106,7 +107,7 @@ make datasheet           # doc/datasheet.md from the figures of the last signoff
 
 ngspice 45 with XSPICE d_cosim and its Icarus shim (ivlng.vpi), Icarus Verilog 13, Yosys with read_slang, Magic, netgen and KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` (sky130hd), Python 3 with NumPy, gdstk, matplotlib, pytest and cocotb 2.1, GNU make, and the sky130A PDK under `$PDK_ROOT`. The project's sign-off is `signoff`, a tool the project needs but does not contain: `make test` runs `signoff run signoff/cdac.toml` and `signoff run signoff/camber-sar.toml`, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`. CI (`.ci/run`) installs what is missing, checks for every tool it calls, builds the controller for co-simulation and runs `make test`.
 
-The CI run of commit 9e3fddd took 19.0 minutes (1138 s) of wall time on 8 cores and 140.2 minutes (8307 s user, 106 s sys) of CPU time (user plus sys, `time bash .ci/run`), within the project's budget of 200 CPU minutes, which a 2-core machine of 120 minutes needs. The controller's flow inside it took 184 s of wall time and 127 s of CPU (the flow bench's own flow_wall_s and flow_cpu_s). The run of commit ec1f194 had taken 213.2 CPU minutes; the offset bench's search, which replaced its two ramps, brought it under the budget.
+The CI run of commit 109d53e took 20.5 minutes (1228 s) of wall time on 8 cores and 155.9 minutes (9240 s user, 114 s sys) of CPU time (user plus sys, `time bash .ci/run`), within the project's budget of 200 CPU minutes, which a 2-core machine of 120 minutes needs. The controller's flow inside it took 268 s of wall time and 150 s of CPU (the flow bench's own flow_wall_s and flow_cpu_s). The run of commit ec1f194 had taken 213.2 CPU minutes; the offset bench's search, which replaced its two ramps, brought it under the budget.
 
 ## Documents
 

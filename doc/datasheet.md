@@ -1,6 +1,6 @@
 # camber-sar datasheet
 
-Written by `make datasheet` (camber/datasheet.py) from the figures of the CI run of commit 9e3fddd on a clean clone (2026-12-25). Each figure says whether it comes from the model, the schematic or the extracted layout.
+Written by `make datasheet` (camber/datasheet.py) from the figures of the CI run of commit 109d53e on a clean clone (2026-12-25). Each figure says whether it comes from the model, the schematic or the extracted layout.
 
 camber-sar is a 10-bit, 1 MS/s fully differential SAR ADC hard IP on SKY130 for the housekeeping channel of a power-management chip. It converts rail, current-sense and die-temperature voltages in short bursts and sleeps between them. Its capacitor array uses switchback switching: the MSB's bottom plates are precharged to Vrefp while tracking, the first decision switches nothing, and each later decision switches one capacitor on one side, so the comparator's common mode falls once and climbs back. A synchronous controller runs each conversion in 16 cycles of a 16 MHz clock.
 
@@ -36,7 +36,7 @@ The corners judged are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V,
 
 ## Results
 
-The specification's rows, as signoff judged them in the CI run of commit 9e3fddd on a clean clone (2026-12-25). Worst is over every corner the row names; "extracted core" means the capacitor array is the C-only extraction of its layout and the other blocks are transistor schematics with estimated wire loads.
+The specification's rows, as signoff judged them in the CI run of commit 109d53e on a clean clone (2026-12-25). Worst is over every corner the row names; "extracted core" means the capacitor array is the C-only extraction of its layout and the other blocks are transistor schematics with estimated wire loads.
 
 | row | limit | worst | unit | where | from | status |
 |---|---|---|---|---|---|---|
@@ -78,7 +78,7 @@ The specification's rows, as signoff judged them in the CI run of commit 9e3fddd
 
 ![transfer](transfer.png)
 
-Error of the six static inputs after the offset and gain fit, at each corner, transistors with the extracted core (CI run of commit 9e3fddd on a clean clone (2026-12-25)).
+Error of the six static inputs after the offset and gain fit, at each corner, transistors with the extracted core (CI run of commit 109d53e on a clean clone (2026-12-25)).
 
 | corner | SNDR (dB) | SFDR (dB) | ENOB | INL (LSB) | DNL (LSB) |
 |---|---|---|---|---|---|
@@ -88,7 +88,7 @@ Error of the six static inputs after the offset and gain fit, at each corner, tr
 | ff_hot | 59.83 | 81.66 | 9.65 | 0.18 | 0.15 |
 | fs_hot | 59.96 | 82.72 | 9.67 | 0.20 | 0.15 |
 
-Model, fitted at each corner from block runs inside the model bench (CI run of commit 9e3fddd on a clean clone (2026-12-25)).
+Model, fitted at each corner from block runs inside the model bench (CI run of commit 109d53e on a clean clone (2026-12-25)).
 
 ![spectrum](spectrum.png)
 
@@ -136,6 +136,5 @@ Rows and parts that stand in the pending list of the sign-off, each with its rea
 
 - `camber-sar:spec:stress_vmax`: 2.023 V at ff_hot against 1.98 V, open after three recorded attempts (design notes, Sampling switches and drivers): the bootstrap's feed pair, gate at vdd over the boost capacitor's bottom plate, and the overshoot of the vdd-level control lines on the level-down inverters' inputs (design review, case L1)
 - `logic:reset-undriven-en`: three reset cases stay in as listed misses (tests/logic/misses.txt): with en undriven, aon, which is en or busy, is unknown after reset; the host must drive en, and the logic bench prints them as listed_misses = 3 beside failures
-- `review:G1`: the latch's release delay leaves under 2x against the array's settling after the MSB step at the slow, hot corners: it opens 18.4 ns after the fall at fs_hot, where x reaches 1/4 LSB at 21.2 ns, and 18.9 ns at ss_hot against 19.6 ns (design review, case G1); no row holds decision 2 after a full-scale step at those corners
 - `review:G2`: the release delay goes as the inverse of the host's bias: under about 60 % of 10 uA it reaches the next rise at ss_cold and the latch decides on a shorted input; a bias ramping over 1 us leaves one cycle to spare before the first decision (design review, case G2)
 - `review:G5`: logic nodes of the latch overshoot the supply at their edges at ff_hot, up to 2.137 V (the output NOR's series nodes), with no device-by-device check (design review, case G5)
