@@ -15,7 +15,12 @@ EN_RISE_NS = 200.0
 CODE_BITS = [f"code{i}" for i in range(9, -1, -1)]
 
 
-def bench_body(vd, t_stop_ns, rref=10.0, en_rise_ns=EN_RISE_NS, probes=()):
+# The host's bias as the bench gives it: 10 uA times scale, arriving bias_ns after en's rise as a ramp from
+# zero, or as a step where step is set
+IDEAL_BIAS = dict(scale=1.0, bias_ns=1.0, step=False)
+
+
+def bench_body(vd, t_stop_ns, rref=10.0, en_rise_ns=EN_RISE_NS, probes=(), bias=IDEAL_BIAS):
     """The shared converter bench with one DC input; saves done, the code bits and any probed nets."""
     bits = " ".join(f"v({b})" for b in CODE_BITS)
     probed = " ".join(f"v({p})" for p in probes)
@@ -25,8 +30,9 @@ def bench_body(vd, t_stop_ns, rref=10.0, en_rise_ns=EN_RISE_NS, probes=()):
 .include {ROOT}/spice/ctrl_io.spice
 .include {ROOT}/spice/sar_ctrl_cosim.spice
 .model sar_ctrl_vvp d_cosim(simulation="ivlng" sim_args=["{ROOT}/build/cosim/sar_ctrl.vvp"] delay=0.3n)
-.param vd={vd} rref={rref} t_en={en_rise_ns}n t_cut=1 t_back=2 t_last=3
 .include {ROOT}/benches/converter_bench.inc
+.param vd={vd} rref={rref} t_en={en_rise_ns}n t_cut=1 t_back=2 t_last=3
+.param ibias_scale={bias["scale"]} t_bias={max(bias["bias_ns"], 1.0)}n bias_step={int(bool(bias["step"]))}
 
 .save v(done) {bits} {probed}
 .control
@@ -38,7 +44,7 @@ wrdata codes.txt v(done) {bits}
 """
 
 
-def deck(vd, t_stop_ns, corner, rref=10.0, en_rise_ns=EN_RISE_NS, probes=()):
+def deck(vd, t_stop_ns, corner, rref=10.0, en_rise_ns=EN_RISE_NS, probes=(), bias=IDEAL_BIAS):
     """A run's deck: under sign-off its header and netlist files, else the corner's models and every cell."""
     head = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -46,7 +52,7 @@ def deck(vd, t_stop_ns, corner, rref=10.0, en_rise_ns=EN_RISE_NS, probes=()):
         front = f".include {head}\n.include {netlist}\n"
     else:
         front = header(corner) + cells_text()
-    return f"sar_adc, {vd:+.5f} V differential\n{front}{bench_body(vd, t_stop_ns, rref, en_rise_ns, probes)}"
+    return f"sar_adc, {vd:+.5f} V differential\n{front}{bench_body(vd, t_stop_ns, rref, en_rise_ns, probes, bias)}"
 
 
 def read_codes(path, vdd):
@@ -88,10 +94,10 @@ def stop_time(frames, en_rise_ns=EN_RISE_NS):
     return en_rise_ns + 3 * CLOCK_NS + (8 + 16 * frames) * CLOCK_NS + 120
 
 
-def convert(vd, corner, workdir, frames=3, rref=10.0, en_rise_ns=EN_RISE_NS, probes=()):
+def convert(vd, corner, workdir, frames=3, rref=10.0, en_rise_ns=EN_RISE_NS, probes=(), bias=IDEAL_BIAS):
     """Codes of the first frames after enable for one DC input, with their done times in ns."""
     t_stop = stop_time(frames, en_rise_ns)
-    run_ngspice(deck(vd, t_stop, corner, rref, en_rise_ns, probes), workdir)
+    run_ngspice(deck(vd, t_stop, corner, rref, en_rise_ns, probes, bias), workdir)
     return read_codes(Path(workdir) / "codes.txt", corner["vdd"])
 
 
@@ -99,11 +105,12 @@ def run_folder(folder, vd):
     return Path(folder) / f"vd{vd:+.5f}"
 
 
-def convert_many(inputs, corner, folder, frames=3, rref=10.0, workers=None, en_rise_ns=EN_RISE_NS, probes=()):
+def convert_many(inputs, corner, folder, frames=3, rref=10.0, workers=None, en_rise_ns=EN_RISE_NS, probes=(), bias=IDEAL_BIAS):
     """One run a DC input, each in its own folder, run side by side."""
     workers = workers or min(len(inputs), int(os.environ.get("CAMBER_JOBS", "6")))
     with ThreadPoolExecutor(workers) as pool:
-        jobs = [pool.submit(convert, vd, corner, run_folder(folder, vd), frames, rref, en_rise_ns, probes) for vd in inputs]
+        jobs = [pool.submit(convert, vd, corner, run_folder(folder, vd), frames, rref, en_rise_ns, probes, bias)
+                for vd in inputs]
         return [j.result() for j in jobs]
 
 

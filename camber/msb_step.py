@@ -1,8 +1,10 @@
 """MSB-step bench: inputs just inside the quarter-scale carries, where the decision after the MSB step is small."""
 
 import argparse
+import os
 import sys
 
+from .converter import IDEAL_BIAS
 from .static import INPUTS as STATIC_INPUTS
 from .static import measure, mid_code
 
@@ -25,11 +27,18 @@ def main(argv=None):
     parser.add_argument("--name", default="msb_step", help="bench name, for the run folder")
     parser.add_argument("--codes", type=int, nargs=2, default=CODES, metavar="CODE",
                         help="one code above the 256 carry and one below the 768 carry")
+    # a row's at = {ibias_scale = [..]} sets SIGNOFF_IBIAS_SCALE
+    parser.add_argument("--ibias-scale", type=float, default=float(os.environ.get("SIGNOFF_IBIAS_SCALE", "1")),
+                        help="the host's bias as a share of its 10 uA")
     arguments = parser.parse_args(argv)
+    if not 0.5 <= arguments.ibias_scale <= 1.5:
+        parser.error(f"a bias of {arguments.ibias_scale:g} times 10 uA is outside any tolerance the port could state")
     low, high = arguments.codes
     if not (CARRIES[0] <= low < 512 and 512 <= high < CARRIES[1]):
         parser.error(f"codes {low} and {high} do not lie just inside the carries at {CARRIES[0]} and {CARRIES[1]}")
-    return measure(arguments.name, inputs((low, high)))
+    bias = dict(IDEAL_BIAS, scale=arguments.ibias_scale)
+    print(f"ibias_ua = {10 * arguments.ibias_scale:g}")
+    return measure(arguments.name, inputs((low, high)), bias=bias)
 
 
 if __name__ == "__main__":

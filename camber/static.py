@@ -6,7 +6,7 @@ import numpy as np
 
 from model.records import COMMON
 
-from .converter import bench_folder, convert_many
+from .converter import IDEAL_BIAS, bench_folder, convert_many
 from .corners import from_environment
 from .model_bench import BlockRunError, fit
 
@@ -60,13 +60,13 @@ def input_name(vd):
     return f"{'m' if vd < 0 else 'p'}{text}mv"
 
 
-def measure(bench, inputs, frame=FRAME, agree=False):
+def measure(bench, inputs, frame=FRAME, agree=False, bias=IDEAL_BIAS):
     """Run the inputs at the sign-off corner, print each code and the fit, and with agree the noise-free model's
     codes fitted at the same corner; the exit code of the bench."""
     corner = from_environment()
     if corner is None:
         return 2
-    results = convert_many(inputs, corner, bench_folder(corner, bench) / bench, frames=frame)
+    results = convert_many(inputs, corner, bench_folder(corner, bench) / bench, frames=frame, bias=bias)
     codes = []
     for vd, (frame_codes, _) in zip(inputs, results):
         if len(frame_codes) < frame:
