@@ -48,7 +48,7 @@ test: cosim unit ctrl-test $(CORE_GDS)
 	echo; echo "== signoff/pending =="; cat signoff/pending; exit $$status
 
 # DESIGN-REVIEW GUARDS, rows of the sign-off configuration; figures in the design review table
-review: cosim
+review: cosim core
 	$(PYTHON) -m camber.review
 
 # DATASHEET from the figures of the last signoff run in build/signoff, which DATASHEET_RUN names
@@ -61,5 +61,5 @@ clean:
 	rm -rf build spec
 
 # CROSSINGS OF THE SPECIFICATION'S RANGES (outside CI; results in doc/design-notes.md)
-crossings:
+crossings: core
 	$(PYTHON) -m camber.crossings

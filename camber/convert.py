@@ -4,6 +4,7 @@ import sys
 
 from .static import INPUTS as STATIC_INPUTS
 from .static import measure, mid_code
+from .tools import one_line_errors
 
 # first codes above the mid-scale, quarter-scale and eighth-scale carries
 CARRIES = (512, 256, 768, 128, 896)
@@ -12,6 +13,7 @@ CARRIES = (512, 256, 768, 128, 896)
 INPUTS = tuple(sorted(STATIC_INPUTS + tuple(mid_code(code + side) for code in CARRIES for side in (-1, 0))))
 
 
+@one_line_errors
 def main():
     return measure("convert", INPUTS)
 

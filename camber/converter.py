@@ -8,6 +8,7 @@ import numpy as np
 
 from .corners import ROOT, header, run_ngspice
 from .run import cells_text
+from .tools import need_tools
 
 CLOCK_NS = 62.5
 CLOCK_FALL_NS = 41.75  # the bench clock's first fall through mid-supply, where the controller samples en
@@ -108,6 +109,9 @@ def run_folder(folder, vd):
 def convert_many(inputs, corner, folder, frames=3, rref=10.0, workers=None, en_rise_ns=EN_RISE_NS, probes=(), bias=IDEAL_BIAS):
     """One run a DC input, each in its own folder, run side by side."""
     workers = workers or min(len(inputs), int(os.environ.get("CAMBER_JOBS", "6")))
+    # a missing tool, kit or array is refused once, before any run starts
+    need_tools("ngspice")
+    deck(inputs[0], 0, corner)
     with ThreadPoolExecutor(workers) as pool:
         jobs = [pool.submit(convert, vd, corner, run_folder(folder, vd), frames, rref, en_rise_ns, probes, bias)
                 for vd in inputs]

@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from .tools import need_kit, need_tools
+
 ROOT = Path(__file__).resolve().parent.parent
 
 # Specification's corners (locked limits file)
@@ -73,13 +75,8 @@ def from_environment():
 
 
 def pdk_combined():
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise FileNotFoundError("PDK_ROOT is not set: point it at the folder that holds sky130A")
-    path = Path(pdk) / "sky130A" / "libs.tech" / "combined"
-    if not path.is_dir():
-        raise FileNotFoundError(f"no sky130A combined models under {path}")
-    return path
+    need_kit("models")
+    return Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
 
 
 def header(c, mismatch=False, seed=1):
@@ -124,6 +121,7 @@ set ngbehavior=hsa
 
 def run_ngspice(deck, workdir, timeout=3600):
     """Run one deck in batch mode in its own folder; returns the log text, raises on any failure."""
+    need_tools("ngspice")
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(SPICEINIT + f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")

@@ -7,6 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 from .corners import ROOT, resolve, run_ngspice
 from .run import compose
+from .tools import one_line_errors
 
 # name, process, supply, temperature, passives
 CROSSINGS = [
@@ -50,6 +51,7 @@ def run_one(crossing, bench):
     return rows
 
 
+@one_line_errors
 def main(argv=None):
     benches = (argv if argv is not None else sys.argv[1:]) or list(BUDGETS)
     unknown = [b for b in benches if b not in BUDGETS]

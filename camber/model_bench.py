@@ -19,6 +19,7 @@ from model.frame import CLOCK, LOW_HALF, Settling, Tracking
 from .converter import bench_folder
 from .corners import ROOT, from_environment, header, resolve_or_report, run_ngspice
 from .run import EXTRACTED, cells_text
+from .tools import Missing, one_line_errors
 
 SWITCHES = ROOT / "benches" / "model_switches.sp"
 DRIVERS = ROOT / "benches" / "model_drivers.sp"
@@ -51,9 +52,10 @@ def front(corner):
     head, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if head and netlist:
         return f".include {head}\n.include {netlist}\n"
-    if not EXTRACTED["cdac.spice"].exists():
-        raise BlockRunError(f"{EXTRACTED['cdac.spice']} is missing: run make core, as the model reads the extracted array")
-    return header(corner) + cells_text()
+    try:
+        return header(corner) + cells_text()
+    except Missing as e:
+        raise BlockRunError(str(e)) from None
 
 
 def compose(path, corner, params=None):
@@ -345,6 +347,7 @@ def run(corner, folder, wanted=("sndr", "inl"), show_sources=False, plot=None):
     return 0
 
 
+@one_line_errors
 def main(argv=None):
     ap = argparse.ArgumentParser(description="fit the model at a corner and print its figures and parameters")
     ap.add_argument("--corner", help="by hand: a corner of the specification (default: sign-off's, else tt)")

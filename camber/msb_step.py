@@ -7,6 +7,7 @@ import sys
 from .converter import IDEAL_BIAS
 from .static import INPUTS as STATIC_INPUTS
 from .static import measure, mid_code
+from .tools import one_line_errors
 
 # After the MSB step the residue of code 257 or 766 is 1.5 LSB against the last decision's sign, which a
 # comparator that keeps part of its last decision reads wrong: the code then lands on the carry. The ends
@@ -22,6 +23,7 @@ def inputs(codes):
 INPUTS = inputs(CODES)
 
 
+@one_line_errors
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--name", default="msb_step", help="bench name, for the run folder")

@@ -5,6 +5,7 @@ import sys
 from .converter import bench_folder, convert_many
 from .corners import from_environment
 from .static import FRAME
+from .tools import one_line_errors
 
 INPUTS = (-0.1, 0.0, 0.1)  # V differential, mid-scale
 RESISTANCES = (10.0, 200.0)
@@ -17,6 +18,7 @@ def code_difference(stiff, soft):
     return max(abs(a - b) for a, b in zip(stiff, soft))
 
 
+@one_line_errors
 def main():
     corner = from_environment()
     if corner is None:

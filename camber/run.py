@@ -4,7 +4,10 @@ import argparse
 import sys
 from pathlib import Path
 
+import re
+
 from .corners import ROOT, header, resolve_or_report, run_ngspice
+from .tools import EXTRACTED_ARRAY, Missing, need_array, one_line_errors
 
 
 # Included by the decks themselves, as under sign-off
@@ -12,13 +15,20 @@ TOP_FILES = {"sar_adc.spice", "sar_ctrl_cosim.spice", "ctrl_io.spice"}
 
 
 # The drawn core's netlist, once make core has extracted it
-EXTRACTED = {"cdac.spice": ROOT / "build" / "extracted" / "cdac.spice"}
+EXTRACTED = {"cdac.spice": EXTRACTED_ARRAY}
 
 
-def cells_text():
-    """Every leaf cell of spice/, as sign-off puts them in front of a deck, with the extracted core where it is built."""
-    paths = [p for p in sorted((ROOT / "spice").glob("*.spice")) if p.name not in TOP_FILES]
-    paths = [EXTRACTED[p.name] if p.name in EXTRACTED and EXTRACTED[p.name].exists() else p for p in paths]
+def places_array(deck_text):
+    """Whether a deck places the array, itself or through the converter's top."""
+    return "sar_adc.spice" in deck_text or re.search(r"^x\S*\s.*\scdac\s*$", deck_text, re.M | re.I) is not None
+
+
+def cells_text(array=True):
+    """Every leaf cell of spice/, as sign-off puts them in front of a deck, with the extracted core in place of
+    the array's schematic; without array, the deck places no array and gets none."""
+    paths = [p for p in sorted((ROOT / "spice").glob("*.spice")) if p.name not in TOP_FILES | set(EXTRACTED)]
+    if array:
+        paths += [need_array()]
     return "".join(f".include {p}\n" for p in paths)
 
 
@@ -26,9 +36,10 @@ def compose(deck_text, c, mismatch=False, seed=1):
     lines = deck_text.splitlines()
     title, body = lines[0], "\n".join(lines[1:])
     body = body.replace("$ROOT", str(ROOT))
-    return f"{title}\n{header(c, mismatch, seed)}{cells_text()}{body}\n"
+    return f"{title}\n{header(c, mismatch, seed)}{cells_text(places_array(body))}{body}\n"
 
 
+@one_line_errors
 def main(argv=None):
     ap = argparse.ArgumentParser(description="run one bench deck at a corner, in its own folder")
     ap.add_argument("deck")

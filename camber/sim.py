@@ -6,10 +6,12 @@ import sys
 from .converter import convert_many
 from .corners import ROOT, resolve_or_report
 from .static import ideal_code
+from .tools import one_line_errors
 
 INPUTS = (-1.3, -0.6, -0.05, 0.3, 0.9, 1.3)  # V differential; the ends lie past full scale
 
 
+@one_line_errors
 def main(argv=None):
     ap = argparse.ArgumentParser(description="run the whole converter and print its codes")
     ap.add_argument("--corner", default="tt")

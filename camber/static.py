@@ -9,6 +9,7 @@ from model.records import COMMON
 from .converter import IDEAL_BIAS, bench_folder, convert_many
 from .corners import from_environment
 from .model_bench import BlockRunError, fit
+from .tools import one_line_errors
 
 INPUTS = (-1.1, -0.66, -0.22, 0.22, 0.66, 1.1)  # V differential
 LSB = 2.4 / 1024  # the row's unit, 2.34 mV
@@ -99,6 +100,7 @@ def agreement(corner, folder, inputs, codes):
     return 0
 
 
+@one_line_errors
 def main():
     return measure("static", INPUTS, agree=True)
 

@@ -7,6 +7,7 @@ import numpy as np
 from .converter import CLOCK_FALL_NS, CLOCK_NS, bench_folder, convert_many, read_probes, run_folder, stop_time
 from .corners import from_environment
 from .static import STEP, input_name, mid_code
+from .tools import one_line_errors
 
 CODES = (57, 512, 966)  # ideal codes of the inputs, near -1.1 V, mid-scale and +1.1 V
 INPUTS = tuple(mid_code(code) for code in CODES)
@@ -91,6 +92,7 @@ def run_condition(corner, folder, label, en_rise_ns, scale):
     return worst, min(delays), max(delays), max(ibias_off)
 
 
+@one_line_errors
 def main():
     corner = from_environment()
     if corner is None:

@@ -5,6 +5,7 @@ CORE_GDS := build/layout/cdac.gds
 
 # the GDS, then Magic DRC, Magic extraction and netgen LVS through the sign-off tool
 core: $(CORE_GDS)
+	$(PYTHON) -m camber.tools signoff magic netgen klayout --kit magic netgen
 	signoff extract signoff/cdac.toml cdac
 	signoff run signoff/cdac.toml --only drc,lvs,pex
 
