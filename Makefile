@@ -5,7 +5,7 @@ CORNER ?= tt
 VDD ?=
 TEMP ?=
 
-.PHONY: all cosim tables size cdac stress-deck sim test unit review crossings datasheet clean
+.PHONY: all cosim tables size cdac sim test unit review crossings datasheet clean
 
 all: cosim
 
@@ -29,9 +29,6 @@ size:
 
 cdac:
 	$(PYTHON) -m camber.cdac_netlist
-
-stress-deck:
-	$(PYTHON) -m camber.stress_deck
 
 # WHOLE CONVERTER
 sim: cosim core

@@ -7,16 +7,21 @@ Vss vss 0 0
 Vref vref_source 0 {vrefp}
 Rref vref_source vrefp {rref}
 
-* INPUT: 0.6 V common mode, each side through 50 ohm
-Vinp vinp_source 0 {0.6 + vd/2}
-Vinn vinn_source 0 {0.6 - vd/2}
+* INPUT: 0.6 V common mode, each side through 50 ohm; vd, which moves by vd_step at t_step
+.param vd_step=0 t_step=1
+Vinp vinp_step 0 {0.6 + vd/2}
+Vinn vinn_step 0 {0.6 - vd/2}
+Vstepp vinp_source vinp_step PWL(0 0 {t_step} 0 {t_step + 1n} {vd_step/2})
+Vstepn vinn_source vinn_step PWL(0 0 {t_step} 0 {t_step + 1n} {-vd_step/2})
 Rinp vinp_source vinp 50
 Rinn vinn_source vinn 50
 
 * CLOCK, RESET, ENABLE
 * each through 50 ohm with 1 ns edges, as the comparator benches drive their clock
-* clk falls, and the controller samples en, at 41.75 ns + k 62.5 ns
-Vclk clk_source 0 PULSE(0 {vdd} 10n 1n 1n 30.25n 62.5n)
+* clk falls, and the controller samples en, at 41.75 ns + k 62.5 ns; clk_high is the share of the period from
+* rise to fall at mid-supply, which moves the rise
+.param clk_high=0.5
+Vclk clk_source 0 PULSE(0 {vdd} {41.25n - clk_high*62.5n} 1n 1n {clk_high*62.5n - 1n} 62.5n)
 Rclk clk_source clk 50
 Vrstn rst_n_source 0 PWL(0 0 40n 0 41n {vdd})
 Rrstn rst_n_source rst_n 50

@@ -21,11 +21,9 @@ CODE_BITS = [f"code{i}" for i in range(9, -1, -1)]
 IDEAL_BIAS = dict(scale=1.0, bias_ns=1.0, step=False)
 
 
-def bench_body(vd, t_stop_ns, rref=10.0, en_rise_ns=EN_RISE_NS, probes=(), bias=IDEAL_BIAS):
-    """The shared converter bench with one DC input; saves done, the code bits and any probed nets."""
-    bits = " ".join(f"v({b})" for b in CODE_BITS)
-    probed = " ".join(f"v({p})" for p in probes)
-    probe_line = f"wrdata probes.txt {probed}\n" if probes else ""
+def bench_netlist(vd, rref=10.0, en_rise_ns=EN_RISE_NS, bias=IDEAL_BIAS, params=None):
+    """The converter in the shared bench with one DC input, and any other parameter of the bench."""
+    others = "".join(f".param {name}={value}\n" for name, value in (params or {}).items())
     return f"""
 .include {ROOT}/spice/sar_adc.spice
 .include {ROOT}/spice/ctrl_io.spice
@@ -34,7 +32,15 @@ def bench_body(vd, t_stop_ns, rref=10.0, en_rise_ns=EN_RISE_NS, probes=(), bias=
 .include {ROOT}/benches/converter_bench.inc
 .param vd={vd} rref={rref} t_en={en_rise_ns}n t_cut=1 t_back=2 t_last=3
 .param ibias_scale={bias["scale"]} t_bias={max(bias["bias_ns"], 1.0)}n bias_step={int(bool(bias["step"]))}
+{others}"""
 
+
+def bench_body(vd, t_stop_ns, rref=10.0, en_rise_ns=EN_RISE_NS, probes=(), bias=IDEAL_BIAS, params=None):
+    """The shared converter bench with one DC input; saves done, the code bits and any probed nets."""
+    bits = " ".join(f"v({b})" for b in CODE_BITS)
+    probed = " ".join(f"v({p})" for p in probes)
+    probe_line = f"wrdata probes.txt {probed}\n" if probes else ""
+    return bench_netlist(vd, rref, en_rise_ns, bias, params) + f"""
 .save v(done) {bits} {probed}
 .control
 tran 0.2n {t_stop_ns}n 0 0.5n
@@ -45,15 +51,19 @@ wrdata codes.txt v(done) {bits}
 """
 
 
-def deck(vd, t_stop_ns, corner, rref=10.0, en_rise_ns=EN_RISE_NS, probes=(), bias=IDEAL_BIAS):
-    """A run's deck: under sign-off its header and netlist files, else the corner's models and every cell."""
+def front(corner):
+    """Models and cells: under sign-off its header and netlist files, else the corner's models and every cell."""
     head = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if head and netlist:
-        front = f".include {head}\n.include {netlist}\n"
-    else:
-        front = header(corner) + cells_text()
-    return f"sar_adc, {vd:+.5f} V differential\n{front}{bench_body(vd, t_stop_ns, rref, en_rise_ns, probes, bias)}"
+        return f".include {head}\n.include {netlist}\n"
+    return header(corner) + cells_text()
+
+
+def deck(vd, t_stop_ns, corner, rref=10.0, en_rise_ns=EN_RISE_NS, probes=(), bias=IDEAL_BIAS, params=None):
+    """A run's deck with the shared bench and its measurements."""
+    body = bench_body(vd, t_stop_ns, rref, en_rise_ns, probes, bias, params)
+    return f"sar_adc, {vd:+.5f} V differential\n{front(corner)}{body}"
 
 
 def read_codes(path, vdd):
@@ -95,10 +105,10 @@ def stop_time(frames, en_rise_ns=EN_RISE_NS):
     return en_rise_ns + 3 * CLOCK_NS + (8 + 16 * frames) * CLOCK_NS + 120
 
 
-def convert(vd, corner, workdir, frames=3, rref=10.0, en_rise_ns=EN_RISE_NS, probes=(), bias=IDEAL_BIAS):
+def convert(vd, corner, workdir, frames=3, rref=10.0, en_rise_ns=EN_RISE_NS, probes=(), bias=IDEAL_BIAS, params=None):
     """Codes of the first frames after enable for one DC input, with their done times in ns."""
     t_stop = stop_time(frames, en_rise_ns)
-    run_ngspice(deck(vd, t_stop, corner, rref, en_rise_ns, probes, bias), workdir)
+    run_ngspice(deck(vd, t_stop, corner, rref, en_rise_ns, probes, bias, params), workdir)
     return read_codes(Path(workdir) / "codes.txt", corner["vdd"])
 
 
@@ -106,14 +116,15 @@ def run_folder(folder, vd):
     return Path(folder) / f"vd{vd:+.5f}"
 
 
-def convert_many(inputs, corner, folder, frames=3, rref=10.0, workers=None, en_rise_ns=EN_RISE_NS, probes=(), bias=IDEAL_BIAS):
+def convert_many(inputs, corner, folder, frames=3, rref=10.0, workers=None, en_rise_ns=EN_RISE_NS, probes=(), bias=IDEAL_BIAS,
+                 params=None):
     """One run a DC input, each in its own folder, run side by side."""
     workers = workers or min(len(inputs), int(os.environ.get("CAMBER_JOBS", "6")))
     # a missing tool, kit or array is refused once, before any run starts
     need_tools("ngspice")
     deck(inputs[0], 0, corner)
     with ThreadPoolExecutor(workers) as pool:
-        jobs = [pool.submit(convert, vd, corner, run_folder(folder, vd), frames, rref, en_rise_ns, probes, bias)
+        jobs = [pool.submit(convert, vd, corner, run_folder(folder, vd), frames, rref, en_rise_ns, probes, bias, params)
                 for vd in inputs]
         return [j.result() for j in jobs]
 

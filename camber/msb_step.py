@@ -32,7 +32,10 @@ def main(argv=None):
     # a row's at = {ibias_scale = [..]} sets SIGNOFF_IBIAS_SCALE
     parser.add_argument("--ibias-scale", type=float, default=float(os.environ.get("SIGNOFF_IBIAS_SCALE", "1")),
                         help="the host's bias as a share of its 10 uA")
+    parser.add_argument("--clk-high", type=float, default=0.5, help="the clock's high share of its period")
     arguments = parser.parse_args(argv)
+    if not 0.4 <= arguments.clk_high <= 0.6:
+        parser.error(f"a clock high for {arguments.clk_high:g} of its period is outside any duty cycle the port could state")
     if not 0.5 <= arguments.ibias_scale <= 1.5:
         parser.error(f"a bias of {arguments.ibias_scale:g} times 10 uA is outside any tolerance the port could state")
     low, high = arguments.codes
@@ -40,7 +43,8 @@ def main(argv=None):
         parser.error(f"codes {low} and {high} do not lie just inside the carries at {CARRIES[0]} and {CARRIES[1]}")
     bias = dict(IDEAL_BIAS, scale=arguments.ibias_scale)
     print(f"ibias_ua = {10 * arguments.ibias_scale:g}")
-    return measure(arguments.name, inputs((low, high)), bias=bias)
+    print(f"clk_high = {arguments.clk_high:g}")
+    return measure(arguments.name, inputs((low, high)), bias=bias, params=dict(clk_high=arguments.clk_high))
 
 
 if __name__ == "__main__":

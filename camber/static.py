@@ -61,13 +61,13 @@ def input_name(vd):
     return f"{'m' if vd < 0 else 'p'}{text}mv"
 
 
-def measure(bench, inputs, frame=FRAME, agree=False, bias=IDEAL_BIAS):
+def measure(bench, inputs, frame=FRAME, agree=False, bias=IDEAL_BIAS, params=None):
     """Run the inputs at the sign-off corner, print each code and the fit, and with agree the noise-free model's
     codes fitted at the same corner; the exit code of the bench."""
     corner = from_environment()
     if corner is None:
         return 2
-    results = convert_many(inputs, corner, bench_folder(corner, bench) / bench, frames=frame, bias=bias)
+    results = convert_many(inputs, corner, bench_folder(corner, bench) / bench, frames=frame, bias=bias, params=params)
     codes = []
     for vd, (frame_codes, _) in zip(inputs, results):
         if len(frame_codes) < frame:

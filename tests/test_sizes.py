@@ -1,7 +1,7 @@
 import re
 import unittest
 
-from camber import cdac_netlist, stress_deck
+from camber import cdac_netlist
 from camber.corners import ROOT
 from camber.size import (BENCH_COPIES, IBIAS, PREAMP_BIAS_UNITS, PREAMP_BRANCH, PREAMP_SPLIT, cell_params, copy_block,
                          narrowest_under)
@@ -9,9 +9,8 @@ from camber.size import (BENCH_COPIES, IBIAS, PREAMP_BIAS_UNITS, PREAMP_BRANCH, 
 
 class GeneratedFiles(unittest.TestCase):
     def test_committed_files_match_their_generators(self):
-        # make cdac and make stress-deck write these; an edit to a generator or its sources needs a rerun
+        # make cdac writes it; an edit to the generator needs a rerun
         self.assertEqual((ROOT / "spice" / "cdac.spice").read_text(), cdac_netlist.netlist(), "run make cdac")
-        self.assertEqual((ROOT / "benches" / "stress.sp").read_text(), stress_deck.build(), "run make stress-deck")
 
 
 class BenchCopies(unittest.TestCase):

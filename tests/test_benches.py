@@ -1,0 +1,62 @@
+import re
+import unittest
+
+from camber import stress, wake
+from camber.corners import ROOT
+
+
+class StressCoverage(unittest.TestCase):
+    def test_every_transistor_of_every_analog_copy_is_measured(self):
+        rows = stress.devices()
+        top = (ROOT / "spice" / "sar_adc.spice").read_text()
+        expected = 0
+        for cell in stress.BLOCKS:
+            text = (ROOT / "spice" / f"{cell}.spice").read_text()
+            transistors = len(re.findall(r"^XM\S+ .* sky130_fd_pr__[np]fet", text, re.M))
+            copies = len(re.findall(rf"^X\S+ .* {cell}\b", top, re.M))
+            self.assertGreater(transistors * copies, 0, cell)
+            expected += transistors * copies
+        self.assertEqual(len(rows), expected)
+        self.assertEqual(len({path for _, path, *_ in rows}), expected)
+
+    def test_ports_map_to_the_top_and_inner_nodes_to_their_copy(self):
+        rows = {path: (drain, gate, source) for _, path, drain, gate, source in stress.devices()}
+        self.assertEqual(rows["xboot_p.xmswitch"], ("v(vinp)", "v(xadc.xboot_p.gate)", "v(xadc.sp)"))
+        self.assertEqual(rows["xlatch.xmnandp1"][1:], ("v(clk)", "v(vdd)"))
+
+    def test_a_missing_device_line_fails(self):
+        log = "device 0 1.5\ndevice 2 1.7\nx_min -0.1\n"
+        with self.assertRaises(RuntimeError):
+            stress.read_maxima(log, 3)
+
+    def test_missing_x_min_fails(self):
+        with self.assertRaises(RuntimeError):
+            stress.read_maxima("device 0 1.5\n", 1)
+
+    def test_maxima_in_device_order(self):
+        values, x_min = stress.read_maxima("device 1 2.01\ndevice 0 1.5\nx_min -0.12\n", 2)
+        self.assertEqual(values, [1.5, 2.01])
+        self.assertEqual(x_min, -0.12)
+
+
+class WakeJudgement(unittest.TestCase):
+    def test_first_code_within_tolerance_counts(self):
+        self.assertEqual(wake.first_correct([512, 60, 57], [1690.0, 2690.0, 3690.0], 57), 2690.0)
+
+    def test_no_correct_code_gives_none(self):
+        self.assertIsNone(wake.first_correct([700, 800], [1690.0, 2690.0], 57))
+
+    def test_missing_conversion_lies_a_frame_after_the_run(self):
+        # a run of one frame whose code was wrong cannot have its first correct code before the next done
+        self.assertEqual(wake.earliest_after([1887.5], 2007.5), 2887.5)
+        self.assertEqual(wake.earliest_after([], 2007.5), 3007.5)
+
+    def test_phases_and_bias_at_the_port_limits(self):
+        self.assertGreater(wake.WORST_PHASE_NS, wake.BEST_PHASE_NS)
+        scales = sorted(scale for _, _, scale in wake.CONDITIONS)
+        self.assertEqual((scales[0], scales[-1]), (0.8, 1.2))
+        self.assertEqual(wake.BIAS_ARRIVAL_NS, 800.0)
+
+
+if __name__ == "__main__":
+    unittest.main()
