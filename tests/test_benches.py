@@ -1,7 +1,7 @@
 import re
 import unittest
 
-from camber import stress, wake
+from camber import stress
 from camber.corners import ROOT
 
 
@@ -37,25 +37,6 @@ class StressCoverage(unittest.TestCase):
         values, x_min = stress.read_maxima("device 1 2.01\ndevice 0 1.5\nx_min -0.12\n", 2)
         self.assertEqual(values, [1.5, 2.01])
         self.assertEqual(x_min, -0.12)
-
-
-class WakeJudgement(unittest.TestCase):
-    def test_first_code_within_tolerance_counts(self):
-        self.assertEqual(wake.first_correct([512, 60, 57], [1690.0, 2690.0, 3690.0], 57), 2690.0)
-
-    def test_no_correct_code_gives_none(self):
-        self.assertIsNone(wake.first_correct([700, 800], [1690.0, 2690.0], 57))
-
-    def test_missing_conversion_lies_a_frame_after_the_run(self):
-        # a run of one frame whose code was wrong cannot have its first correct code before the next done
-        self.assertEqual(wake.earliest_after([1887.5], 2007.5), 2887.5)
-        self.assertEqual(wake.earliest_after([], 2007.5), 3007.5)
-
-    def test_phases_and_bias_at_the_port_limits(self):
-        self.assertGreater(wake.WORST_PHASE_NS, wake.BEST_PHASE_NS)
-        scales = sorted(scale for _, _, scale in wake.CONDITIONS)
-        self.assertEqual((scales[0], scales[-1]), (0.8, 1.2))
-        self.assertEqual(wake.BIAS_ARRIVAL_NS, 800.0)
 
 
 if __name__ == "__main__":

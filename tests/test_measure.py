@@ -203,7 +203,21 @@ class FirstCorrect(unittest.TestCase):
 
     def test_worst_phase_of_en(self):
         # en rises 1 ns after the clock's falling edge
-        self.assertAlmostEqual((wake.EN_RISE_NS + 0.5 - 41.75) % 62.5, 1.0)
+        self.assertAlmostEqual((wake.WORST_PHASE_NS + 0.5 - 41.75) % 62.5, 1.0)
+
+    def test_best_phase_of_en(self):
+        # en is through mid-supply 4 ns before the clock's falling edge
+        self.assertAlmostEqual((wake.BEST_PHASE_NS + 0.5 - 41.75) % 62.5, 62.5 - 4.0)
+
+    def test_missing_conversion_lies_a_frame_after_the_run(self):
+        # a one-frame run whose code was wrong has its first correct code no sooner than the next done
+        self.assertEqual(wake.earliest_after([1887.5], 2007.5), 2887.5)
+        self.assertEqual(wake.earliest_after([], 2007.5), 3007.5)
+
+    def test_bias_at_the_port_limits(self):
+        scales = sorted(scale for _, _, scale in wake.CONDITIONS)
+        self.assertEqual((scales[0], scales[-1]), (0.8, 1.2))
+        self.assertEqual(wake.BIAS_ARRIVAL_NS, 800.0)
 
 
 class EnToBusy(unittest.TestCase):
