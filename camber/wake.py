@@ -25,11 +25,16 @@ BEST_PHASE_NS = CLOCK_FALL_NS + 3 * CLOCK_NS - 4.5
 BIAS_ARRIVAL_NS = 800.0
 BIAS_TOLERANCE = 0.2
 
-# phase, en's rise in ns, bias scale
+# The port allows the clock high for 45 to 55 % of its period. The fall, where the controller samples en and
+# switches the array, stays put; the rise moves. A short high half leaves the latch least time to decide, a short
+# low half leaves the preamplifier least time after the equalizer's release.
+DUTY = (0.45, 0.55)
+
+# phase, en's rise in ns, bias scale, clock's high share
 CONDITIONS = (
-    ("worst_low", WORST_PHASE_NS, 1 - BIAS_TOLERANCE),
-    ("best_low", BEST_PHASE_NS, 1 - BIAS_TOLERANCE),
-    ("best_high", BEST_PHASE_NS, 1 + BIAS_TOLERANCE),
+    ("worst_low", WORST_PHASE_NS, 1 - BIAS_TOLERANCE, DUTY[0]),
+    ("best_low", BEST_PHASE_NS, 1 - BIAS_TOLERANCE, DUTY[1]),
+    ("best_high", BEST_PHASE_NS, 1 + BIAS_TOLERANCE, DUTY[1]),
 )
 
 # Comparator offset at x, 12 mV, times Ct/Cs of 2.1 (x = -(Cs/Ct) vin) is 25.2 mV at the input; with
@@ -68,11 +73,13 @@ def en_to_busy(t, en, busy, vdd):
     return edges[1] - edges[0]
 
 
-def run_condition(corner, folder, label, en_rise_ns, scale):
-    """First correct done of each input under one phase and bias; returns the worst time in us and en to busy in ns."""
+def run_condition(corner, folder, label, en_rise_ns, scale, clk_high):
+    """First correct done of each input under one phase, bias and duty cycle; returns the worst time in us, en to
+    busy in ns at its least and most, and the bias pin's largest level before en."""
     bias = dict(scale=scale, bias_ns=BIAS_ARRIVAL_NS, step=True)
     folder = folder / label
-    results = convert_many(INPUTS, corner, folder, frames=FRAMES, en_rise_ns=en_rise_ns, probes=PROBES, bias=bias)
+    results = convert_many(INPUTS, corner, folder, frames=FRAMES, en_rise_ns=en_rise_ns, probes=PROBES, bias=bias,
+                           params=dict(clk_high=clk_high))
     run_end = stop_time(FRAMES, en_rise_ns)
     worst, delays, ibias_off = 0.0, [], []
     for vd, code, (codes, times) in zip(INPUTS, CODES, results):
@@ -101,8 +108,8 @@ def main():
     print(f"tolerance_codes = {TOLERANCE_CODES}")
     print(f"bias_arrival_ns = {BIAS_ARRIVAL_NS:g}")
     worst = 0.0
-    for label, en_rise_ns, scale in CONDITIONS:
-        t_first, delay_min, delay_max, ibias_off = run_condition(corner, folder, label, en_rise_ns, scale)
+    for label, en_rise_ns, scale, clk_high in CONDITIONS:
+        t_first, delay_min, delay_max, ibias_off = run_condition(corner, folder, label, en_rise_ns, scale, clk_high)
         # busy rises at the third falling edge after en: almost three clocks later at the worst phase, two at the best
         if label.startswith("worst") and delay_min < 2.5 * CLOCK_NS:
             print(f"error: busy rose {delay_min:.1f} ns after en, so en was not raised at the worst phase", file=sys.stderr)

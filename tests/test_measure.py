@@ -215,7 +215,8 @@ class FirstCorrect(unittest.TestCase):
         self.assertEqual(wake.earliest_after([], 2007.5), 3007.5)
 
     def test_bias_at_the_port_limits(self):
-        scales = sorted(scale for _, _, scale in wake.CONDITIONS)
+        scales = sorted(scale for _, _, scale, _ in wake.CONDITIONS)
+        self.assertEqual(sorted({duty for *_, duty in wake.CONDITIONS}), [0.45, 0.55])
         self.assertEqual((scales[0], scales[-1]), (0.8, 1.2))
         self.assertEqual(wake.BIAS_ARRIVAL_NS, 800.0)
 
