@@ -43,6 +43,7 @@ We keep here each failure we met while building the converter, with its cause an
   2. The bootstrap's worst devices are its feed pair, whose gate is on (at vdd) over the boost capacitor's bottom plate, which follows the input and dips 40 mV further at turn-on while the plate pair floats. A 12 x 12 um anchor in place of 8 x 8 um brought the bootstrap from 2.054 V to 2.023 V, and x's lowest value is -0.130 V (stress bench, ff_hot).
   3. A PMOS cascode with its gate at vss under the feed's pull-up, and the feed's pull-down gate clamped to vdd less a threshold, left the feed pair under 1.98 V but raised the gate-discharge cascode to 2.087 V (stress bench, ff_hot, on a copy of the cell). We did not keep it.
   The stress row stays open at 2.023 V. Meeting 1.98 V on every device would need the vdd-level controls to enter through thick-oxide devices and a bootstrap whose feed devices follow the boosted gate, not on. The review of the level-down change found the same overshoot on the inverters' inputs in a bench of its own, 2.03 to 2.05 V with 15 to 30 fF routes (Design review, section Review of the level-down gate drives).
+  4. On the whole-converter stress bench (Benches, below) the front end reads 2.053 V at ff_hot: the bootstrap's gate-discharge cascode 2.053 V (its midpoint sits near 1.06 V while the gate is boosted to 3.11 V), its feed pair 2.030 to 2.038 V (feed and the plate dip 38 mV under vss when trk rises), and the level-down inverters of the drivers, top_reset and hold_sw 2.007 to 2.025 V, whose inputs are the controller's lines: rst, holdb and pdrv8 overshoot vdd by 39 to 44 mV at their edges. A 20 kohm poly resistor and a 2/1 um nfet gate (18 fF) in front of each driver's level-down inverter brought its gates from 2.024 to 1.985 V (stress bench, ff_hot, on a copy of the driver). The residue, 5 mV, is the filtered overshoot; a filter strong enough to hold it under 1.98 V (about 2 ns) would delay every bit's switch by some 2 ns against the release delay's margin after the MSB step (Design review, case G1), so we did not keep it. The front end stays open at 2.053 V: its devices are listed in `signoff/pending` under the row stress_front_vmax.
 - **Hold switch leakage with its gate at vrefp.** Off, the lvt hold switch now sits at Vsg = 0 rather than reverse-biased, and leaks 3.77 uA at ff_hot with sp at -25 mV (the review's bench). Through the 50 ohm source and the bootstrap that is at most 0.41 mV, about 0.2 LSB and mostly a gain error. We kept it and list it here.
 - **MSB settling of 29.4 ns on the drawn core.** The extracted core puts 1.11 pF of wiring on bit 8 (the metal1 tracks and their vss shields), against the 154 fF we had estimated, and the 256-unit bit settled to 1/4 LSB in 29.4 ns at ss_cold against 25 ns (switch bench, extracted core). The driver rule now reads each MSB's wiring from the extracted netlist, which gives 2.5/20.5 um, and the bit settles in 17.9 ns at ss_cold (switch bench, extracted core).
 
@@ -74,6 +75,8 @@ An earlier crossing run found the preamplifier's tail at 40.2 uA at ff, 1.98 V, 
 - **Offset bench over the CPU budget.** At trtol=1 and reltol=1e-4, with three ramps of 72 edges in all and a lone latch beside the comparator, one sample took 62 s of CPU at ff_hot, and the row's 250 samples would have taken some 230 CPU minutes of a CI run that must stay under 200 (a CI run on a clean clone, stopped). The bench now finds the rising trip with a coarse ramp of 12 edges of 4 mV and a fine one of 0.25 mV, and leaves the latch's memory to the latch bench and the lone latch's offset out: with an 18-edge fine ramp, 16.5 s a sample at ff_hot and the same trip within the 0.25 mV step on the sample we compared (-1.125 against -1.1875 mV, seed 3, `python3 -m camber.run`).
 - **Offset trips read before the latch evaluated.** With the latch's clock delay, the coarse ramp moves up to 1 mV between a clock edge and the evaluation, so a trip read at the edge lay above the fine ramp's range, and 8 of 250 samples printed no offset (a CI run on a clean clone, stopped). The bench now reads the ramp where the latch's resetb falls; 11 of 250 samples still found no trip (CI run of commit 290ac91), because the fine ramp started 4.25 mV under a trip read on a ramp that moves while x follows it through 300 ohm and 9.5 pF. The fine ramp now runs 26 edges from 6 mV under the coarse trip's edge, and the six failed samples we reran all found their trip (`python3 -m camber.run`, seeds 4, 9 and 12 at ss_hot, 16 and 20 at ff_hot, 33 at fs_hot).
 - **Offset bench still over the CPU budget.** With the coarse and fine ramps, 38 edges a sample, the CI run of commit ec1f194 took 213.2 CPU minutes against 200, and the offset row's 250 samples, some 20 s each, were its largest share. The bench now searches for the trip as the converter does: from the third edge, each decision moves the input 16 mV against it, halving each edge, so 11 decisions bring the input within 0.016 mV of the trip, and the input is settled, not moving, when the latch evaluates. On seed 3 it agrees with the two ramps within their 0.125 mV half step at four corners (-1.512 against -1.453 mV at tt, -1.634 against -1.581 at ss_cold, -1.233 against -1.143 at ff_hot, -1.353 against -1.289 at fs_hot; `python3 -m camber.run`), and takes 5.8 to 8.6 s of CPU a sample against 14.8 to 16.9 s. The search, like the converter, decides with the last decision of either sign behind it, so the figure holds the latch's memory as the converter sees it. The CI run of commit 7d5c2fa took 142.5 CPU minutes, and read an offset of -4.59 to +4.82 mV over the five corners.
+- **Wake bench with a bias better than the port allows (Design review, case V1).** The bench's bias rose with en, so the comparator was settled long before the first decision. The bench now steps the host's current from zero to its tolerance's low end, 8 uA, 0.8 us after en rises, at the synchroniser's worst and best phases, and 12 uA at the best phase; the clock runs high for 45 % of its period at the worst phase and 55 % at the best. Each run ends after the first frame: a wrong first code already puts the first correct conversion a frame later, past the row's 2 us, and the bench then reports that frame's done time. On the comparator of commit 109d53e it reads 2.6879 us at ss_cold, with first codes 512, 640 and 767 for inputs at codes 57, 512 and 966 at the worst phase (`signoff sim`, wake).
+- **Stress bench of the front end alone (Design review, case V2).** The stress bench took the front end out of the converter with phases from ideal timing, and measured neither the comparator nor a wake. It now runs the whole converter with the controller, through a wake and two frames, -1.25 V in the first and +1.25 V in the second, at the bias's high end (12 uA) both with en and 0.8 us late, and takes |Vgs|, |Vgd| and |Vds| of every transistor of the bootstraps, hold_sw, top_reset, the 18 drivers, the preamplifier and the latch, 289 in all. On the cells of commit 109d53e it read 149 of 289 over 1.98 V at ff_hot: latch 2.649 V (55 of 60, worst the ramp sources), preamplifier 2.203 V (28 of 75, worst the tail units), bootstrap 2.053 V, drivers 2.025 V, top_reset 2.022 V, hold_sw 2.019 V, and x's lowest -0.116 V (`signoff sim`, stress, ff_hot).
 - **Wake phase check too loose.** The wake bench first required busy to lag en by 1.5 clocks, which the best phase also passes. busy rises three falling edges after en at the worst phase, so the check now asks for 2.5 clocks (wake bench, tt, 187 ns).
 - **ngspice noise vector names.** ngspice names each device's noise vector with dots (`inoise_total.m.xmltail...`), and in `.control` `@m.xpre.$device.m...` does not substitute the variable while `@m.xpre.{$device}.m...` does.
 
