@@ -16,6 +16,18 @@
 * enable switches and inverter
 .param switch_w=0.42
 .param switch_l=0.15
+* start-up load: 0.31 uA at ss_cold to 0.96 uA at ff, 1.98 V, -40 C, so each of the two sense units trips
+* under the 0.89 uA a diode unit carries at 8 uA
+.param start_load_l=20
+* start-up follower: lifts ibias to the sense level in some 40 ns
+.param start_follow_l=0.5
+* reference pull-down limiter: 8 uA at ss_cold to 11 uA at ff_hot, so the tail runs before the sources turn on
+.param start_pull_l=3
+* tail follower: holds the tail up while the tail units turn on
+.param start_tail_l=2
+* startn's capacitor, 17 fF
+.param start_cap_w=1
+.param start_cap_l=2
 * END SIZES
 
 * ENABLE
@@ -24,6 +36,31 @@ XMenn enb en vss vss sky130_fd_pr__nfet_01v8 w={switch_w} l={switch_l} nf=1 ad={
 * en low: the host's bias node goes to vss and the tail's gate to vdd
 XMoffn ibias enb vss vss sky130_fd_pr__nfet_01v8 w={switch_w} l={switch_l} nf=1 ad={switch_w*0.29} as={switch_w*0.29} pd={2*(switch_w+0.29)} ps={2*(switch_w+0.29)}
 XMoffp reference en vdd vdd sky130_fd_pr__pfet_01v8 w={switch_w} l={switch_l} nf=1 ad={switch_w*0.29} as={switch_w*0.29} pd={2*(switch_w+0.29)} ps={2*(switch_w+0.29)}
+
+* START-UP
+* The host's bias may arrive 0.8 us after en, and 8 uA then took some 0.6 us to charge the 6 pF of mirror
+* gates on ibias. While ibias lies under the sense units' level, startn is high: a follower holds ibias at
+* that level and a pull-down holds the reference low, so the preamplifier runs from wake (44 to 94 uA from
+* vdd); the host's bias lifts ibias past the sense level, startn falls to some 50 mV and all let go.
+* sense: two units as the mirror's, so the trip tracks the diodes; each trips at half the load's current
+XMstartsense1 startn ibias vss vss sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} nf=1 ad={unit_w*0.29} as={unit_w*0.29} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
+XMstartsense2 startn ibias vss vss sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} nf=1 ad={unit_w*0.29} as={unit_w*0.29} pd={2*(unit_w+0.29)} ps={2*(unit_w+0.29)}
+* load: long PMOS, always on, so its channel charge does not move; the switch sits between it and startn
+XMstartload start_mid vss vdd vdd sky130_fd_pr__pfet_01v8 w={switch_w} l={start_load_l} nf=1 ad={switch_w*0.29} as={switch_w*0.29} pd={2*(switch_w+0.29)} ps={2*(switch_w+0.29)}
+XMstartsw startn enb start_mid vdd sky130_fd_pr__pfet_01v8 w={switch_w} l={switch_l} nf=1 ad={switch_w*0.29} as={switch_w*0.29} pd={2*(switch_w+0.29)} ps={2*(switch_w+0.29)}
+* en low: startn to vss
+XMstartoff startn enb vss vss sky130_fd_pr__nfet_01v8 w={switch_w} l={switch_l} nf=1 ad={switch_w*0.29} as={switch_w*0.29} pd={2*(switch_w+0.29)} ps={2*(switch_w+0.29)}
+* 17 fF on startn, so the follower's gate charge cannot lift it over vdd as ibias rises
+XMstartcap vss startn vss vss sky130_fd_pr__nfet_01v8 w={start_cap_w} l={start_cap_l} nf=1 ad={start_cap_w*0.29} as={start_cap_w*0.29} pd={2*(start_cap_w+0.29)} ps={2*(start_cap_w+0.29)}
+* follower: lvt, so it lifts ibias to its level at 1.62 V and -40 C
+XMstartup vdd startn ibias vss sky130_fd_pr__nfet_01v8_lvt w={switch_w} l={start_follow_l} nf=1 ad={switch_w*0.29} as={switch_w*0.29} pd={2*(switch_w+0.29)} ps={2*(switch_w+0.29)}
+* tail held up while startn is high: the tail units' channel charge cannot pull it under vss as they turn on,
+* and the pair lifts the outputs before the sources turn on
+XMstarttail vdd startn tail vss sky130_fd_pr__nfet_01v8 w={switch_w} l={start_tail_l} nf=1 ad={switch_w*0.29} as={switch_w*0.29} pd={2*(switch_w+0.29)} ps={2*(switch_w+0.29)}
+* pull-down of the reference while startn is high: a short switch, whose channel charge kicks the reference
+* little when startn jumps, over a long limiter that is always on
+XMstartref reference startn ref_limit vss sky130_fd_pr__nfet_01v8 w={switch_w} l={switch_l} nf=1 ad={switch_w*0.29} as={switch_w*0.29} pd={2*(switch_w+0.29)} ps={2*(switch_w+0.29)}
+XMstartlimit ref_limit vdd vss vss sky130_fd_pr__nfet_01v8 w={switch_w} l={start_pull_l} nf=1 ad={switch_w*0.29} as={switch_w*0.29} pd={2*(switch_w+0.29)} ps={2*(switch_w+0.29)}
 
 * BIAS
 * mirrors are built from repeated equal units, because the kit's threshold depends on each device's width

@@ -36,6 +36,9 @@ class NarrowestUnder(unittest.TestCase):
 
 class PreampCell(unittest.TestCase):
     SWITCHES = {"XMenp", "XMenn", "XMoffn", "XMoffp"}
+    # the start-up is off once the host's bias has lifted ibias, so it has no headroom to keep
+    START_UP = {"XMstartsense1", "XMstartsense2", "XMstartload", "XMstartsw", "XMstartoff", "XMstartcap", "XMstartup",
+                "XMstarttail", "XMstartref", "XMstartlimit"}
 
     def setUp(self):
         text = (ROOT / "spice" / "preamp.spice").read_text()
@@ -58,7 +61,7 @@ class PreampCell(unittest.TestCase):
         probed = {}
         for devices, model in re.findall(r"foreach device ([\w ]+)\n.*?msky130_fd_pr__(\w+)\[vds\]", bench):
             probed.update({device: model for device in devices.split()})
-        expected = {name.lower(): model for name, model in self.models.items() if name not in self.SWITCHES}
+        expected = {name.lower(): model for name, model in self.models.items() if name not in self.SWITCHES | self.START_UP}
         self.assertEqual(probed, expected)
 
 
