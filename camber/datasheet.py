@@ -322,7 +322,10 @@ def write(build, run, out, plots):
                 (f", {flow['power_uw']:.1f} uW controller |" if "power_uw" in flow else " |"))
     text.append("\nThe published figures are those of its specification summary (section 4, Table I).\n")
     text.append("No block has a feedback amplifier or a self-biased circuit: the preamplifier is open loop and "
-                "runs on the host's bias current, and the latch is dynamic. No stability or start-up row applies.\n")
+                "runs on the host's bias current, and the latch is dynamic. From wake until the host's current comes, "
+                "the preamplifier's start-up holds ibias a little under its operating point through a local loop, "
+                "which rings down within 0.5 us of en at the corners tried, and lets go once the host's current lifts ibias; "
+                "the wake row covers it.\n")
 
     pending = pending_items(ROOT / "signoff" / "pending")
     if pending:
