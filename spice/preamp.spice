@@ -16,7 +16,7 @@
 * enable switches and inverter
 .param switch_w=0.42
 .param switch_l=0.15
-* start-up load: 0.31 uA at ss_cold to 0.96 uA at ff, 1.98 V, -40 C, so each of the two sense units trips
+* start-up load: 0.29 uA at sf, 1.62 V, -40 C to 0.96 uA at ff, 1.98 V, -40 C, so each of the two sense units trips
 * under the 0.89 uA a diode unit carries at 8 uA
 .param start_load_l=20
 * start-up follower: lifts ibias to the sense level in some 40 ns

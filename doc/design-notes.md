@@ -29,12 +29,13 @@ We keep here each failure we met while building the converter, with its cause an
 - **A long keeper coupled held's edges into held_b**, up to 2.07 to 2.10 V at ff_hot. The keeper is a minimum device over a long one whose gate is at vdd, and held_b now peaks at 2.017 V.
 - **The mirror floated in sleep (design review, G3).** With en low the mirror's gate was held only by its diode, drifted from 0.92 to 1.27 V over 450 ns at ff_hot and leaked some 40 nA. A PMOS now ties it to vdd while en is low; powerdown reads 0.563 uA at ff_hot (`signoff sim`, powerdown).
 
-- **First conversion wrong with a late bias (design review, V1).** The host's 8 uA, stepped 0.8 us after en, had to charge some 6 pF of NMOS mirror gates on ibias (47 units of 2/8 um and the latch's mirror) before the sinks could pull the reference's 2.6 pF of PMOS gates down from vdd; the preamplifier settled 550 to 700 ns after the step (a deck of the preamplifier and latch, ss_cold), while the first decision comes 170 to 230 ns after it. The wake row read 2.69 us at ss_cold, first codes 512, 640 and 767 for inputs at codes 57, 512 and 966 (signoff sim, wake). A start-up now runs the preamplifier from wake (section START-UP). Two sense units, equal to the mirror's, against a long PMOS load drive startn; startn lifts ibias through an lvt follower until the sense units carry the load, 0.16 to 0.48 uA a unit over the corners against the 0.89 uA a diode unit carries at 8 uA, and pulls the reference down through a switch over a long limiter (8 uA at ss_cold to 11 uA at ff_hot), so the tail runs before the host's bias comes. The wait loop rings down within 0.5 us of en, its first peak 40 to 90 mV over its level (the same deck). The host's bias then lifts ibias only from the sense level, startn falls to some 50 mV and the start-up lets go. ibias settles within 5 mV 105 to 160 ns after the step (the same deck, ss_cold, tt, ff_hot, ff and fs at 1.98 V and -40 C), and every first code of the wake bench is exact at all five corners; the row reads 1.688 us at ss_cold (signoff sim, wake).
+- **First conversion wrong with a late bias (design review, V1).** The host's 8 uA, stepped 0.8 us after en, had to charge some 6 pF of NMOS mirror gates on ibias (47 units of 2/8 um and the latch's mirror) before the sinks could pull the reference's 2.6 pF of PMOS gates down from vdd; the preamplifier settled 550 to 700 ns after the step (a deck of the preamplifier and latch, ss_cold), while the first decision comes 170 to 230 ns after it. The wake row read 2.69 us at ss_cold, first codes 512, 640 and 767 for inputs at codes 57, 512 and 966 (signoff sim, wake). A start-up now runs the preamplifier from wake (section START-UP). Two sense units, equal to the mirror's, against a long PMOS load drive startn; startn lifts ibias through an lvt follower until the sense units carry the load, 0.15 to 0.48 uA a unit over the corners against the 0.89 uA a diode unit carries at 8 uA, and pulls the reference down through a switch over a long limiter (8 uA at ss_cold to 11 uA at ff_hot), so the tail runs before the host's bias comes. The wait loop rings down within 0.5 us of en, its first peak 40 to 90 mV over its level (the same deck). The host's bias then lifts ibias only from the sense level, startn falls to some 50 mV and the start-up lets go. ibias settles within 5 mV 105 to 162 ns after the step (the same deck at ss_cold, tt and ff_hot, at ff and fs at 1.98 V and -40 C, and at sf at 1.62 V and -40 C), and every first code of the wake bench is exact at all five corners; the row reads 1.688 us at ss_cold (signoff sim, wake). With the step as late as 1.03 us, at the first decision, the first codes at ss_cold and the worst phase are still exact (a converter run).
 - **The start-up's load kicked startn to -0.34 V at wake.** With the enable switch on the vdd side, the long load's channel charge moved as its source rose to vdd (the deck above, ff_hot). The load now sits at vdd, always on with its gate at vss, and the switch lies between it and startn.
 - **The follower's gate charge lifted startn to 2.15 V** as ibias rose (the deck, ff_hot). A 1/2 um NMOS gate, 17 fF, on startn holds it at 1.86 V.
 - **Preamplifier tail node under vss at wake (design review, V2).** As the tail units turn on they draw channel charge from the tail node, which nothing else holds while the pair is off: -0.185 V at ff_hot (converter run, +1.25 V in, probes on every preamplifier node), and -0.22 V once the start-up pulled the reference down fast (the deck). A follower on startn now holds the tail up while the start-up runs; the tail stays above +0.129 V (converter run, ff_hot, with the bias at once and stepped at 0.8 us).
 - **Preamplifier outputs under vss at wake.** When ibias rose before the tail ran, the sources' channel charge pulled the outputs to -68 mV (converter run, ff_hot, before the start-up), which puts the latch's input pair over 1.98 V. The limiter now pulls the reference at 11 uA at ff_hot, and with the tail follower the pair lifts the outputs before the sources turn on: they stay above +6.4 mV (converter run, ff_hot).
 - **The reference kicked over vdd at wake.** A long lvt pull-down took channel charge from the reference as it turned on and lifted it 2.5 mV over vdd (the deck, ff_hot); the sinks turning on lifted it 42 mV before the start-up (converter run, ff_hot). The pull-down is a minimum switch over the long limiter, and the reference peaks 0.6 mV over vdd (converter run, ff_hot).
+- **en's undershoot reaches the enable devices (open).** aon dips to -21.8 mV at en's rise at ff_hot, before and after the start-up, which puts XMoffp, XMenp and XMenn at 2.002 V (converter run, +1.25 V in, wake and two frames). The dip comes from the controller's output buffer on aon; no device with its gate on en can avoid it. Every other preamplifier device stays within 1.9807 V there, against 2.165 V before the start-up.
 
 ## Sampling switches and drivers
 
