@@ -94,7 +94,7 @@ make datasheet           # doc/datasheet.md from the figures of the last signoff
 |---|---|---|
 | vinp, vinn | in | input, ±1.2 V differential at 0.6 V common mode, from 50 ohm |
 | vrefp | in | 1.2 V reference; Vrefn is vss. It must be up before en rises: the reset, hold and driver gates swing to vrefp and have no drive under about 1 V |
-| ibias | in | 10 uA into the comparator's NMOS diode, settled within 0.8 us of en rising. It biases the preamplifier and, mirrored in the latch, times the equalizer's release after each clock fall, so a low or late bias spoils decisions. The host must keep it on while en or busy is high; it may stop when both are low, and the pin is tied to vss inside while the converter sleeps |
+| ibias | in | 10 uA into the comparator's NMOS diode, settled within 0.8 us of en rising. It biases the preamplifier and, mirrored in the latch, times the equalizer's release after each clock fall, so a low or late bias spoils decisions. The host must keep it on while en or busy is high; it may stop when both are low, and the pin is tied to vss inside while the converter sleeps. From en's rise until the bias comes, the preamplifier's start-up holds the pin some 0.1 V under its operating voltage, and lets go once the bias lifts it |
 | clk | in | 16 MHz, one conversion every 16 cycles |
 | rst_n | in | asynchronous reset of the controller, active low; the host pulses it low with the clock running |
 | en | in | enable; a conversion frame in which en falls ends without done. It must be driven: the analog blocks' enable is en or busy, unknown while en floats |
