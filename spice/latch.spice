@@ -23,14 +23,20 @@
 .param buffer_n_w=1
 .param buffer_p_w=2
 .param logic_l=0.15
-* output latch: NOR pull-ups are in series, so they are wider
+* output latch: set pull-downs and keeper NMOS minimum; hold gate's pull-ups are in series, so they are wider
 .param hold_n_w=0.42
 .param hold_p_w=1.68
+* output keeper PMOS: a quarter of a set pull-down's current at ss_cold, so the set wins, and still
+* lifts cmp's 20 fF in about 2 ns there
+.param out_keep_w=0.42
+.param out_keep_l=0.5
 * release delay: the host's 10 uA into the preamplifier's diode, mirrored 1:1 by its 2/8 um unit
 .param bias_n_w=2
 .param bias_n_l=8
+* start-up bleed: l=4 keeps its leak at a few nA where bias_p sits 0.2 V above ibias (ff, 1.98 V)
+.param bleed_l=4
 * PMOS mirror of the delay: diode, two ramp sources (2.2 uA) and the trip load (1.1 uA); l=2 for output resistance,
-* Vsg 1.1 to 1.3 V leaves the ramp sources saturated up to the 1.2 V that the ramp reaches at 1.62 V
+* Vsg 1.1 to 1.3 V leaves the ramp sources saturated up to the trip, 0.8 to 0.91 V
 .param bias_p_w=2
 .param bias_p_l=2
 * trip device: its Vgs at the load's 1.1 uA is the ramp's swing, 0.80 to 0.91 V over process and 2 to 3 % lower at
@@ -49,6 +55,8 @@
 * which unwinds while the array settles
 .param equalize_w=1
 .param equalize_l=0.15
+* tail capacitor: MIM, holds the tail above vss when the tail's turn-on pulls charge from it
+.param tail_cap_w=3.5
 * END SIZES
 
 * CLOCK GATE
@@ -68,14 +76,19 @@ XMbufn2 resetb clock vss vss sky130_fd_pr__nfet_01v8 w={buffer_n_w} l={logic_l} 
 * The controller switches the array at the clock's fall, and the equalizer must hold the preamplifier's
 * outputs together until the array has settled. held is set while the gated clock is high, and the ramp is
 * held at vss. From the fall two copies of the host's bias current charge the ramp; once the trip device
-* sinks more than its load, one copy, held falls, the keeper holds it and the ramp stops. The delay is the
-* ramp's capacitance times the trip device's Vgs over the current, so the supply sets none of it.
+* sinks more than its load, one copy, held falls and the keeper holds it. The delay is the ramp's
+* capacitance times the trip device's Vgs over the current, so the supply sets none of it. The ramp sources
+* drive the ramp directly and follow it to vdd after the trip: a stop switch in series left their drain
+* floating, and their gate's fall at wake pulled it to -0.57 V.
 XMbiasn bias_p ibias vss vss sky130_fd_pr__nfet_01v8 w={bias_n_w} l={bias_n_l} nf=1 ad={bias_n_w*0.29} as={bias_n_w*0.29} pd={2*(bias_n_w+0.29)} ps={2*(bias_n_w+0.29)}
+* While the host's bias rises, the mirror unit's channel charge lifts bias_p above vdd, where the diode cannot
+* pull it back. The bleed, on while bias_p sits a threshold above ibias, takes bias_p down into ibias until the
+* unit conducts; in use it is off. Its switch opens it in sleep, where ibias is at vss and bias_p at vdd.
+XMbleedsw bleed en bias_p vss sky130_fd_pr__nfet_01v8 w={switch_w} l={logic_l} nf=1 ad={switch_w*0.29} as={switch_w*0.29} pd={2*(switch_w+0.29)} ps={2*(switch_w+0.29)}
+XMbleed ibias ibias bleed vdd sky130_fd_pr__pfet_01v8 w={switch_w} l={bleed_l} nf=1 ad={switch_w*0.29} as={switch_w*0.29} pd={2*(switch_w+0.29)} ps={2*(switch_w+0.29)}
 XMbiasp bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w={bias_p_w} l={bias_p_l} nf=1 ad={bias_p_w*0.29} as={bias_p_w*0.29} pd={2*(bias_p_w+0.29)} ps={2*(bias_p_w+0.29)}
-XMramp1 ramp_source bias_p vdd vdd sky130_fd_pr__pfet_01v8 w={bias_p_w} l={bias_p_l} nf=1 ad={bias_p_w*0.29} as={bias_p_w*0.29} pd={2*(bias_p_w+0.29)} ps={2*(bias_p_w+0.29)}
-XMramp2 ramp_source bias_p vdd vdd sky130_fd_pr__pfet_01v8 w={bias_p_w} l={bias_p_l} nf=1 ad={bias_p_w*0.29} as={bias_p_w*0.29} pd={2*(bias_p_w+0.29)} ps={2*(bias_p_w+0.29)}
-* the ramp stops once held falls, so the trip device stays near its threshold and the ramp under vdd
-XMrampstop ramp held_b ramp_source vdd sky130_fd_pr__pfet_01v8 w={switch_w} l={logic_l} nf=1 ad={switch_w*0.29} as={switch_w*0.29} pd={2*(switch_w+0.29)} ps={2*(switch_w+0.29)}
+XMramp1 ramp bias_p vdd vdd sky130_fd_pr__pfet_01v8 w={bias_p_w} l={bias_p_l} nf=1 ad={bias_p_w*0.29} as={bias_p_w*0.29} pd={2*(bias_p_w+0.29)} ps={2*(bias_p_w+0.29)}
+XMramp2 ramp bias_p vdd vdd sky130_fd_pr__pfet_01v8 w={bias_p_w} l={bias_p_l} nf=1 ad={bias_p_w*0.29} as={bias_p_w*0.29} pd={2*(bias_p_w+0.29)} ps={2*(bias_p_w+0.29)}
 XCramp ramp vss sky130_fd_pr__cap_mim_m3_1 w={ramp_cap_w} l={ramp_cap_l}
 XMrampreset ramp clock vss vss sky130_fd_pr__nfet_01v8 w={logic_n_w} l={logic_l} nf=1 ad={logic_n_w*0.29} as={logic_n_w*0.29} pd={2*(logic_n_w+0.29)} ps={2*(logic_n_w+0.29)}
 * en low: the ramp goes to vdd, so held is low and kept there, and no node of the delay floats
@@ -94,6 +107,7 @@ XMkeepweak keep_mid vdd vss vss sky130_fd_pr__nfet_01v8 w={logic_n_w} l={keep_l}
 
 * STRONGARM
 * the lower input draws more current, so inn's side rises to set outp
+XCtail tail vss sky130_fd_pr__cap_mim_m3_1 w={tail_cap_w} l={tail_cap_w}
 XMtail tail resetb vdd vdd sky130_fd_pr__pfet_01v8 w={tail_w} l={tail_l} nf=1 ad={tail_w*0.29} as={tail_w*0.29} pd={2*(tail_w+0.29)} ps={2*(tail_w+0.29)}
 XMinputp integrate_r inp tail vdd sky130_fd_pr__pfet_01v8_lvt w={input_w} l={input_l} nf=1 ad={input_w*0.29} as={input_w*0.29} pd={2*(input_w+0.29)} ps={2*(input_w+0.29)}
 XMinputn integrate_s inn tail vdd sky130_fd_pr__pfet_01v8_lvt w={input_w} l={input_l} nf=1 ad={input_w*0.29} as={input_w*0.29} pd={2*(input_w+0.29)} ps={2*(input_w+0.29)}
@@ -117,15 +131,15 @@ XMsetpr set_r sense_rb vdd vdd sky130_fd_pr__pfet_01v8 w={logic_p_w} l={logic_l}
 XMsetnr set_r sense_rb vss vss sky130_fd_pr__nfet_01v8 w={logic_n_w} l={logic_l} nf=1 ad={logic_n_w*0.29} as={logic_n_w*0.29} pd={2*(logic_n_w+0.29)} ps={2*(logic_n_w+0.29)}
 XMsetps set_s sense_sb vdd vdd sky130_fd_pr__pfet_01v8 w={logic_p_w} l={logic_l} nf=1 ad={logic_p_w*0.29} as={logic_p_w*0.29} pd={2*(logic_p_w+0.29)} ps={2*(logic_p_w+0.29)}
 XMsetns set_s sense_sb vss vss sky130_fd_pr__nfet_01v8 w={logic_n_w} l={logic_l} nf=1 ad={logic_n_w*0.29} as={logic_n_w*0.29} pd={2*(logic_n_w+0.29)} ps={2*(logic_n_w+0.29)}
-* NOR set-reset pair: both inputs are low in reset, which holds the last decision
-XMnorpp1 norp_mid outn vdd vdd sky130_fd_pr__pfet_01v8 w={hold_p_w} l={logic_l} nf=1 ad={hold_p_w*0.29} as={hold_p_w*0.29} pd={2*(hold_p_w+0.29)} ps={2*(hold_p_w+0.29)}
-XMnorpp2 outp set_r norp_mid vdd sky130_fd_pr__pfet_01v8 w={hold_p_w} l={logic_l} nf=1 ad={hold_p_w*0.29} as={hold_p_w*0.29} pd={2*(hold_p_w+0.29)} ps={2*(hold_p_w+0.29)}
-XMnorpn1 outp outn vss vss sky130_fd_pr__nfet_01v8 w={hold_n_w} l={logic_l} nf=1 ad={hold_n_w*0.29} as={hold_n_w*0.29} pd={2*(hold_n_w+0.29)} ps={2*(hold_n_w+0.29)}
-XMnorpn2 outp set_r vss vss sky130_fd_pr__nfet_01v8 w={hold_n_w} l={logic_l} nf=1 ad={hold_n_w*0.29} as={hold_n_w*0.29} pd={2*(hold_n_w+0.29)} ps={2*(hold_n_w+0.29)}
-XMnornp1 norn_mid outp vdd vdd sky130_fd_pr__pfet_01v8 w={hold_p_w} l={logic_l} nf=1 ad={hold_p_w*0.29} as={hold_p_w*0.29} pd={2*(hold_p_w+0.29)} ps={2*(hold_p_w+0.29)}
-XMnornp2 outn set_s norn_mid vdd sky130_fd_pr__pfet_01v8 w={hold_p_w} l={logic_l} nf=1 ad={hold_p_w*0.29} as={hold_p_w*0.29} pd={2*(hold_p_w+0.29)} ps={2*(hold_p_w+0.29)}
-XMnornn1 outn outp vss vss sky130_fd_pr__nfet_01v8 w={hold_n_w} l={logic_l} nf=1 ad={hold_n_w*0.29} as={hold_n_w*0.29} pd={2*(hold_n_w+0.29)} ps={2*(hold_n_w+0.29)}
-XMnornn2 outn set_s vss vss sky130_fd_pr__nfet_01v8 w={hold_n_w} l={logic_l} nf=1 ad={hold_n_w*0.29} as={hold_n_w*0.29} pd={2*(hold_n_w+0.29)} ps={2*(hold_n_w+0.29)}
+* Set-reset latch of two weak inverters, each output pulled low by its set input: no series stack, so
+* no inner node floats to be kicked past the rails; both set inputs are low in reset, which holds the last
+* decision
+XMkeeppp outp outn vdd vdd sky130_fd_pr__pfet_01v8 w={out_keep_w} l={out_keep_l} nf=1 ad={out_keep_w*0.29} as={out_keep_w*0.29} pd={2*(out_keep_w+0.29)} ps={2*(out_keep_w+0.29)}
+XMkeeppn outp outn vss vss sky130_fd_pr__nfet_01v8 w={hold_n_w} l={logic_l} nf=1 ad={hold_n_w*0.29} as={hold_n_w*0.29} pd={2*(hold_n_w+0.29)} ps={2*(hold_n_w+0.29)}
+XMjamp outp set_r vss vss sky130_fd_pr__nfet_01v8 w={hold_n_w} l={logic_l} nf=1 ad={hold_n_w*0.29} as={hold_n_w*0.29} pd={2*(hold_n_w+0.29)} ps={2*(hold_n_w+0.29)}
+XMkeepnp outn outp vdd vdd sky130_fd_pr__pfet_01v8 w={out_keep_w} l={out_keep_l} nf=1 ad={out_keep_w*0.29} as={out_keep_w*0.29} pd={2*(out_keep_w+0.29)} ps={2*(out_keep_w+0.29)}
+XMkeepnn outn outp vss vss sky130_fd_pr__nfet_01v8 w={hold_n_w} l={logic_l} nf=1 ad={hold_n_w*0.29} as={hold_n_w*0.29} pd={2*(hold_n_w+0.29)} ps={2*(hold_n_w+0.29)}
+XMjamn outn set_s vss vss sky130_fd_pr__nfet_01v8 w={hold_n_w} l={logic_l} nf=1 ad={hold_n_w*0.29} as={hold_n_w*0.29} pd={2*(hold_n_w+0.29)} ps={2*(hold_n_w+0.29)}
 
 * EQUALIZER
 * Once the latch has decided, its inputs, which are the preamplifier's outputs, are shorted: by the first

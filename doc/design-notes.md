@@ -28,6 +28,10 @@ We keep here each failure we met while building the converter, with its cause an
 - **A three-input gate dipped below ground.** One equalizer driven by a three-input NAND had its inner node at -0.19 V at ff_hot. Two switches, each driven by a two-input gate, replaced it.
 - **A long keeper coupled held's edges into held_b**, up to 2.07 to 2.10 V at ff_hot. The keeper is a minimum device over a long one whose gate is at vdd, and held_b now peaks at 2.017 V.
 - **The mirror floated in sleep (design review, G3).** With en low the mirror's gate was held only by its diode, drifted from 0.92 to 1.27 V over 450 ns at ff_hot and leaked some 40 nA. A PMOS now ties it to vdd while en is low; powerdown reads 0.563 uA at ff_hot (`signoff sim`, powerdown).
+- **The ramp sources' drain pulled below ground (design review, V2).** With the stop switch in series, the ramp sources' drain floated while the switch was off and gave up the sources' channel charge as the mirror's gate fell at wake: -0.566 V at ff_hot, 2.546 V across the sources (a converter run at ff_hot, +1.25 V in, wake and two frames, every latch node probed). The sources now drive the ramp directly and follow it to vdd after the trip. The keeper and the early set still hold held, whose lowest value is 0.000 V, and the ramp's lowest is -0.022 V (same run).
+- **The latch's tail kicked below ground at wake (V2).** In sleep the preamplifier's outputs sit at vss and the tail settles at 0.1 V; the tail device's turn-on at the first evaluation drew its channel charge from the tail and took it to -0.26 V, 2.24 V across the tail device. A 3.5 x 3.5 um MIM capacitor on the tail keeps it at +0.043 V, and its overshoot at the reset fell from 2.071 to 2.046 V (same run).
+- **The mirror's gate lifted above vdd at wake (V2).** While the host's bias rises at wake, the mirror unit's channel charge, of which the model gives the drain a share, lifts bias_p where the diode cannot pull it back: 2.079 V at ff_hot. A cascode with its gate at vdd moved the charge onto its own source, which rose to 3.81 V, and was dropped. A bleed now takes bias_p down into ibias while bias_p sits a threshold above ibias; in use it is 0.2 V or more under its threshold. bias_p peaks at 1.992 V, at en's rise (same run).
+- **The output NOR's series node floated above vdd (V2, G5).** When outn rose with set_r already high, the upper PMOS turned off with the series node at vdd and both devices off, and its gate's edge lifted the node to 2.07 V (2.137 V in the review). The output latch is now two weak inverters, each output pulled low by its set input, with no series stack.
 
 ## Sampling switches and drivers
 
