@@ -44,7 +44,8 @@
 .param trip_w=0.42
 .param trip_l=4
 * ramp capacitor: MIM like the array, so the delay follows the array's capacitance corner; with the trip device's gate
-* about 35 fF, and the equalizer opens 13.1 to 18.9 ns after the clock's fall over the corners and crossings
+* about 35 fF, and the equalizer opens 14.5 to 19.5 ns after the clock's fall at the five corners with 10 uA,
+* 12.8 ns (ff_hot, 12 uA) to 22.8 ns (ss_cold, 8 uA) at the bias port's ends, 8.5 ns before the next rise
 .param ramp_cap_w=3
 .param ramp_cap_l=3
 * delay switches: minimum PMOS, little charge into ramp and held; set beats the keeper's 2 um stack
