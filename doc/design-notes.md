@@ -31,7 +31,7 @@ We keep here each failure we met while building the converter, with its cause an
 - **The ramp sources' drain pulled below ground (design review, V2).** With the stop switch in series, the ramp sources' drain floated while the switch was off and gave up the sources' channel charge as the mirror's gate fell at wake: -0.566 V at ff_hot, 2.546 V across the sources (a converter run at ff_hot, +1.25 V in, wake and two frames, every latch node probed). The sources now drive the ramp directly and follow it to vdd after the trip. The keeper and the early set still hold held, whose lowest value is 0.000 V, and the ramp's lowest is -0.022 V (same run).
 - **The latch's tail kicked below ground at wake (V2).** In sleep the preamplifier's outputs sit at vss and the tail settles at 0.1 V; the tail device's turn-on at the first evaluation drew its channel charge from the tail and took it to -0.26 V, 2.24 V across the tail device. A 3.5 x 3.5 um MIM capacitor on the tail keeps it at +0.043 V, and its overshoot at the reset fell from 2.071 to 2.046 V (same run).
 - **The mirror's gate lifted above vdd at wake (V2).** While the host's bias rises at wake, the mirror unit's channel charge, of which the model gives the drain a share, lifts bias_p where the diode cannot pull it back: 2.079 V at ff_hot. A cascode with its gate at vdd moved the charge onto its own source, which rose to 3.81 V, and was dropped. A bleed now takes bias_p down into ibias while bias_p sits a threshold above ibias; in use it is 0.2 V or more under its threshold. bias_p peaks at 1.992 V, at en's rise (same run).
-- **The output NOR's series node floated above vdd (V2, G5).** When outn rose with set_r already high, the upper PMOS turned off with the series node at vdd and both devices off, and its gate's edge lifted the node to 2.07 V (2.137 V in the review). The output latch is now two weak inverters, each output pulled low by its set input, with no series stack.
+- **The output NOR's series node floated above vdd (V2, G5).** When outn rose with set_r already high, the upper PMOS turned off with the series node at vdd and both devices off, and its gate's edge lifted the node to 2.07 V (2.137 V in the review). The output latch is now two weak inverters, each output pulled low by its set input, with no series stack. With it and the tail capacitor the latch bench at ss_cold resolves 3 mV in 7.23 ns (5.95 ns before) and takes 404 fC a cycle (368 fC), and the power row reads 130.40 uW at tt (128.78 uW) (`python3 -m camber.run`, `signoff sim`).
 - **The release came later with the ramp sources on the ramp.** Their drains joined the ramp's capacitance, and the equalizer opens 0.2 to 0.9 ns later than before: 14.5 to 19.5 ns after the clock's fall at the five corners with 10 uA, 12.8 ns at ff_hot with 12 uA and 22.8 ns at ss_cold with 8 uA, which leaves the preamplifier 8.5 ns before the next rise (a copy of the latch bench with the bias scaled, `python3 -m camber.run`). msb_step_hot reads 0.515 LSB at fs_hot and 0.0735 LSB at ss_hot at both 8 and 12 uA, 0.0735 LSB at ss_cold with 8 uA, and the static bench at ss_cold with 8 uA 0.3837 LSB, its figure at 10 uA (signoff sim; static.measure with the bias scaled).
 - **Logic edges still carry the latch's nodes past the rails (V2, open).** After the fixes above the largest |Vgs|, |Vgd| or |Vds| of a latch device at ff_hot is 2.048 V (same run as above), and most logic devices read 1.99 to 2.05 V: held floats at 2.033 V after the set device turns off at wake, while the mirror is too weak to bleed it; hold's fall couples clock to -0.065 V through the hold gate's PMOS; set_r and set_s rise to 2.036 V and the decision nodes fall to -0.054 V at the reset; en's own edge reaches -0.024 V. A stiffer clock inverter and weaker sense pull-ups moved the overshoot to hold (2.048 V) and sense_rb (2.041 V) and were dropped. Mending these needs the edges' rates set against each node's drive, gate by gate.
 
