@@ -43,6 +43,12 @@ We keep here each failure we met while building the converter, with its cause an
 - **The reference kicked over vdd at wake.** A long lvt pull-down took channel charge from the reference as it turned on and lifted it 2.5 mV over vdd (the deck, ff_hot); the sinks turning on lifted it 42 mV before the start-up (converter run, ff_hot). The pull-down is a minimum switch over the long limiter, and the reference peaks 0.6 mV over vdd (converter run, ff_hot).
 - **en's undershoot reaches the enable devices (open).** aon dips to -21.8 mV at en's rise at ff_hot, before and after the start-up, which puts XMoffp, XMenp and XMenn at 2.002 V (converter run, +1.25 V in, wake and two frames). The dip comes from the controller's output buffer on aon; no device with its gate on en can avoid it. Every other preamplifier device stays within 1.9807 V there, against 2.165 V before the start-up.
 
+- **Comparator devices over 1.98 V at ff_hot (design review, V2; open after three attempts).** On the whole-converter stress bench the comparator read 2.649 V before this work (latch 55 of 60 devices over, preamplifier 28 of 75).
+  1. The preamplifier's start-up holds its tail up until the host's bias comes, so the tail no longer passes vss at wake (-0.185 V before, +0.129 V after), and the reference peaks at 1.981 V (2.022 V before).
+  2. The latch's ramp sources drive the ramp directly, its tail carries a MIM capacitor, a bleed holds the mirror's gate at wake, and the output latch lost its series stacks. The latch's worst fell from 2.649 to 2.048 V (the designer's probe of every latch node, ff_hot).
+  3. A stiffer clock inverter and weaker sense pull-ups in the latch moved the overshoot to hold (2.048 V) and sense_rb (2.041 V) and were not kept.
+  The stress bench now reads 2.055 V for the comparator at ff_hot, 71 of 144 devices over (`signoff sim`, stress, on the merged cells). What remains is the overshoot of logic nodes at their edges, at most 75 mV, in the latch's clock gate, ramp, held, set and decision nodes and in the preamplifier's enable inverter; aon itself, the controller's line, dips 22 mV under vss at en's rise. Holding every one under 1.98 V needs each gate's edge rate set against the node it couples into, gate by gate, and the controller's lines entering the blocks without their overshoot. The devices stand in `signoff/pending` with their figures.
+
 ## Sampling switches and drivers
 
 - **Precharge PMOS drained the boost capacitor.** Its gate followed the slowly rising switch gate, so it conducted while the top plate rose and Vgs was 1.58 V instead of 1.84 V with 1.2 V in (switch bench, ff_hot). The precharge gate now has its own fast feed.
