@@ -29,10 +29,11 @@ Ven en_source 0 PWL(0 0 {t_en} 0 {t_en + 1n} {vdd} {t_cut} {vdd} {t_cut + 1n} 0 
 Ren en_source en 50
 
 * BIAS
-* The host keeps its bias on while en or busy is high, and off otherwise. It gives ibias_scale times 10 uA,
-* which arrives t_bias after en's rise: as a step where bias_step is 1, else as a ramp from zero at en's rise.
-.param ibias_scale=1 t_bias=1n bias_step=0
-Bbias vdd ibias I=ibias_scale*10u*min(1, max(0, (max(v(en), v(busy)) - 0.3*vdd)/(0.4*vdd)))
+* The host keeps its bias on while en or busy is high; it stops it when both are low, or keeps it on through
+* sleep where bias_kept is 1. It gives ibias_scale times 10 uA, which arrives t_bias after en's first rise: as a
+* step where bias_step is 1, else as a ramp from zero at en's rise.
+.param ibias_scale=1 t_bias=1n bias_step=0 bias_kept=0
+Bbias vdd ibias I=ibias_scale*10u*(bias_kept > 0.5 ? 1 : min(1, max(0, (max(v(en), v(busy)) - 0.3*vdd)/(0.4*vdd))))
 + * (bias_step > 0.5 ? (time >= t_en + t_bias ? 1 : 0) : min(1, max(0, (time - t_en)/t_bias)))
 
 Xadc vinp vinn vrefp ibias clk rst_n en code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done busy vdd vss sar_adc

@@ -323,11 +323,11 @@ def write(build, run, out, plots):
     text.append(f"| power | 0.98 mW | {power['p_uw']:.1f} uW analog and reference at tt" +
                 (f", {flow['power_uw']:.1f} uW controller |" if "power_uw" in flow else " |"))
     text.append("\nThe published figures are those of its specification summary (section 4, Table I).\n")
-    text.append("No block has a feedback amplifier or a self-biased circuit: the preamplifier is open loop and "
-                "runs on the host's bias current, and the latch is dynamic. From wake until the host's current comes, "
-                "the preamplifier's start-up holds ibias a little under its operating point through a local loop, "
-                "which rings down within 0.5 us of en at the corners tried, and lets go once the host's current lifts ibias; "
-                "the wake row covers it.\n")
+    text.append("No block has a feedback amplifier: the preamplifier is open loop and runs on the host's bias "
+                "current, and the latch is dynamic. From wake until the host's current comes, the preamplifier's "
+                "start-up holds ibias a little under its operating point through a local loop, and lets go once the "
+                "host's current lifts ibias. With no bias at all the loop settles within 5 mV in under 0.8 us of en "
+                "at the five corners (row startup_settle), and the wake row covers its hand-over.\n")
 
     pending = pending_items(ROOT / "signoff" / "pending")
     if pending:

@@ -1,11 +1,11 @@
 """Stress bench: largest |Vgs|, |Vgd| and |Vds| of every device of every analog block, in the whole converter
-through a wake and two frames with the clock running."""
+through a wake, two frames, a sleep and a second wake with the clock running."""
 
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from .converter import CLOCK_NS, bench_folder, bench_netlist, front, stop_time
+from .converter import CLOCK_NS, bench_folder, bench_netlist, front
 from .corners import ROOT, from_environment, run_ngspice
 from .tools import one_line_errors
 from .wake import BIAS_ARRIVAL_NS, BIAS_TOLERANCE, WORST_PHASE_NS
@@ -18,16 +18,20 @@ COMPARATOR = ("preamp", "latch")
 LIMIT = 1.98
 
 # The first frame samples -1.25 V, past full scale; the input steps to +1.25 V 2.5 ns before the second frame's
-# edge 0, which comes 28 clocks after en's rise at the worst phase
+# edge 0, which comes 28 clocks after en's rise at the worst phase. After the second frame's done en falls, the
+# converter sleeps for 300 ns and wakes again.
 V_START = -1.25
 V_STEP = 2.5
 STEP_NS = WORST_PHASE_NS + 28 * CLOCK_NS - 3.0
-FRAMES = 2
+CUT_NS = WORST_PHASE_NS + 2700.0
+BACK_NS = CUT_NS + 300.0
+STOP_NS = BACK_NS + 400.0
 
-# The host's bias at the port's high end, settled with en or as late as the port allows
+# The host's bias at the port's high end: settled with en and kept on through the sleep, or as late as the port
+# allows and stopped with en and busy
 CONDITIONS = (
-    ("bias_with_en", dict(scale=1 + BIAS_TOLERANCE, bias_ns=1.0, step=False)),
-    ("bias_late", dict(scale=1 + BIAS_TOLERANCE, bias_ns=BIAS_ARRIVAL_NS, step=True)),
+    ("bias_with_en", dict(scale=1 + BIAS_TOLERANCE, bias_ns=1.0, step=False), 1),
+    ("bias_late", dict(scale=1 + BIAS_TOLERANCE, bias_ns=BIAS_ARRIVAL_NS, step=True), 0),
 )
 
 
@@ -76,14 +80,15 @@ def devices():
     return rows
 
 
-def stress_deck(corner, bias, rows, t_stop_ns):
+def stress_deck(corner, bias, kept, rows, t_stop_ns):
     nodes = sorted({v for row in rows for v in row[2:]} | {"v(xadc.xp)", "v(xadc.xn)"})
     saves = "\n".join(f".save {' '.join(nodes[i:i + 8])}" for i in range(0, len(nodes), 8))
     lets = []
     for index, (_, _, drain, gate, source) in enumerate(rows):
         lets.append(f"let d = max(vecmax(abs({gate} - {source})), max(vecmax(abs({gate} - {drain})), vecmax(abs({drain} - {source}))))")
         lets.append(f'echo "device {index} $&d"')
-    body = bench_netlist(V_START, en_rise_ns=WORST_PHASE_NS, bias=bias, params=dict(vd_step=V_STEP, t_step=f"{STEP_NS}n"))
+    params = dict(vd_step=V_STEP, t_step=f"{STEP_NS}n", t_cut=f"{CUT_NS}n", t_back=f"{BACK_NS}n", bias_kept=kept)
+    body = bench_netlist(V_START, en_rise_ns=WORST_PHASE_NS, bias=bias, params=params)
     lines = "\n".join(lets)
     return f"""stress bench, {V_START:+g} V then {V_START + V_STEP:+g} V
 {front(corner)}{body}
@@ -116,10 +121,10 @@ def main():
     if corner is None:
         return 2
     rows = devices()
-    t_stop = stop_time(FRAMES, WORST_PHASE_NS)
     folder = bench_folder(corner, "stress") / "stress"
     with ThreadPoolExecutor(len(CONDITIONS)) as pool:
-        jobs = [pool.submit(run_ngspice, stress_deck(corner, bias, rows, t_stop), folder / label) for label, bias in CONDITIONS]
+        jobs = [pool.submit(run_ngspice, stress_deck(corner, bias, kept, rows, STOP_NS), folder / label)
+                for label, bias, kept in CONDITIONS]
         logs = [job.result() for job in jobs]
     worst = [0.0] * len(rows)
     x_min = 0.0

@@ -16,6 +16,7 @@
 * enable switches and inverter
 .param switch_w=0.42
 .param switch_l=0.15
+.param sleep_l=0.5
 * start-up load: 0.29 uA at sf, 1.62 V, -40 C to 0.96 uA at ff, 1.98 V, -40 C, so each of the two sense units trips
 * under the 0.89 uA a diode unit carries at 8 uA
 .param start_load_l=20
@@ -36,6 +37,10 @@ XMenn enb en vss vss sky130_fd_pr__nfet_01v8 w={switch_w} l={switch_l} nf=1 ad={
 * en low: the host's bias node goes to vss and the tail's gate to vdd
 XMoffn ibias enb vss vss sky130_fd_pr__nfet_01v8 w={switch_w} l={switch_l} nf=1 ad={switch_w*0.29} as={switch_w*0.29} pd={2*(switch_w+0.29)} ps={2*(switch_w+0.29)}
 XMoffp reference en vdd vdd sky130_fd_pr__pfet_01v8 w={switch_w} l={switch_l} nf=1 ad={switch_w*0.29} as={switch_w*0.29} pd={2*(switch_w+0.29)} ps={2*(switch_w+0.29)}
+* en low: the outputs to vss. A host that keeps its bias on through sleep has ibias pulled down in some 30 ns, and
+* the sources' gates took the outputs to -0.23 V with them (ff_hot); long, so they leak little into the outputs awake
+XMsleepp outp enb vss vss sky130_fd_pr__nfet_01v8 w={switch_w} l={sleep_l} nf=1 ad={switch_w*0.29} as={switch_w*0.29} pd={2*(switch_w+0.29)} ps={2*(switch_w+0.29)}
+XMsleepn outn enb vss vss sky130_fd_pr__nfet_01v8 w={switch_w} l={sleep_l} nf=1 ad={switch_w*0.29} as={switch_w*0.29} pd={2*(switch_w+0.29)} ps={2*(switch_w+0.29)}
 
 * START-UP
 * The host's bias may arrive 0.8 us after en, and 8 uA then took some 0.6 us to charge the 6 pF of mirror

@@ -34,7 +34,7 @@ class NarrowestUnder(unittest.TestCase):
 
 
 class PreampCell(unittest.TestCase):
-    SWITCHES = {"XMenp", "XMenn", "XMoffn", "XMoffp"}
+    SWITCHES = {"XMenp", "XMenn", "XMoffn", "XMoffp", "XMsleepp", "XMsleepn"}
     # the start-up is off once the host's bias has lifted ibias, so it has no headroom to keep
     START_UP = {"XMstartsense1", "XMstartsense2", "XMstartload", "XMstartsw", "XMstartoff", "XMstartcap", "XMstartup",
                 "XMstarttail", "XMstartref", "XMstartlimit"}

@@ -35,13 +35,14 @@ We keep here each failure we met while building the converter, with its cause an
 - **The release came later with the ramp sources on the ramp.** Their drains joined the ramp's capacitance, and the equalizer opens 0.2 to 0.9 ns later than before: 14.5 to 19.5 ns after the clock's fall at the five corners with 10 uA, 12.8 ns at ff_hot with 12 uA and 22.8 ns at ss_cold with 8 uA, which leaves the preamplifier 8.5 ns before the next rise (a copy of the latch bench with the bias scaled, `python3 -m camber.run`). msb_step_hot reads 0.515 LSB at fs_hot and 0.0735 LSB at ss_hot at both 8 and 12 uA, 0.0735 LSB at ss_cold with 8 uA, and the static bench at ss_cold with 8 uA 0.3837 LSB, its figure at 10 uA (signoff sim; static.measure with the bias scaled).
 - **Logic edges still carry the latch's nodes past the rails (V2, open).** After the fixes above the largest |Vgs|, |Vgd| or |Vds| of a latch device at ff_hot is 2.048 V (same run as above), and most logic devices read 1.99 to 2.05 V: held floats at 2.033 V after the set device turns off at wake, while the mirror is too weak to bleed it; hold's fall couples clock to -0.065 V through the hold gate's PMOS; set_r and set_s rise to 2.036 V and the decision nodes fall to -0.054 V at the reset; en's own edge reaches -0.024 V. A stiffer clock inverter and weaker sense pull-ups moved the overshoot to hold (2.048 V) and sense_rb (2.041 V) and were dropped. Mending these needs the edges' rates set against each node's drive, gate by gate.
 
-- **First conversion wrong with a late bias (design review, V1).** The host's 8 uA, stepped 0.8 us after en, had to charge some 6 pF of NMOS mirror gates on ibias (47 units of 2/8 um and the latch's mirror) before the sinks could pull the reference's 2.6 pF of PMOS gates down from vdd; the preamplifier settled 550 to 700 ns after the step (a deck of the preamplifier and latch, ss_cold), while the first decision comes 170 to 230 ns after it. The wake row read 2.69 us at ss_cold, first codes 512, 640 and 767 for inputs at codes 57, 512 and 966 (signoff sim, wake). A start-up now runs the preamplifier from wake (section START-UP). Two sense units, equal to the mirror's, against a long PMOS load drive startn; startn lifts ibias through an lvt follower until the sense units carry the load, 0.15 to 0.48 uA a unit over the corners against the 0.89 uA a diode unit carries at 8 uA, and pulls the reference down through a switch over a long limiter (8 uA at ss_cold to 11 uA at ff_hot), so the tail runs before the host's bias comes. The wait loop rings down within 0.5 us of en, its first peak 40 to 90 mV over its level (the same deck). The host's bias then lifts ibias only from the sense level, startn falls to some 50 mV and the start-up lets go. ibias settles within 5 mV 105 to 162 ns after the step (the same deck at ss_cold, tt and ff_hot, at ff and fs at 1.98 V and -40 C, and at sf at 1.62 V and -40 C), and every first code of the wake bench is exact at all five corners; the row reads 1.688 us at ss_cold (signoff sim, wake). With the step as late as 1.03 us, at the first decision, the first codes at ss_cold and the worst phase are still exact (a converter run).
+- **First conversion wrong with a late bias (design review, V1).** The host's 8 uA, stepped 0.8 us after en, had to charge some 6 pF of NMOS mirror gates on ibias (47 units of 2/8 um and the latch's mirror) before the sinks could pull the reference's 2.6 pF of PMOS gates down from vdd; the preamplifier settled 550 to 700 ns after the step (a deck of the preamplifier and latch, ss_cold), while the first decision comes 170 to 230 ns after it. The wake row read 2.69 us at ss_cold, first codes 512, 640 and 767 for inputs at codes 57, 512 and 966 (signoff sim, wake). A start-up now runs the preamplifier from wake (section START-UP). Two sense units, equal to the mirror's, against a long PMOS load drive startn; startn lifts ibias through an lvt follower until the sense units carry the load, 0.15 to 0.48 uA a unit over the corners against the 0.89 uA a diode unit carries at 8 uA, and pulls the reference down through a switch over a long limiter (8 uA at ss_cold to 11 uA at ff_hot), so the tail runs before the host's bias comes. The wait loop's first peak is 40 to 92 mV over its level, and with no bias at all ibias settles within 5 mV 555 to 601 ns after en at ss_hot and at the crossings of ff at 1.62 V and 85 C and sf at 1.62 V and -40 C, with startn still swinging 29 to 39 mV 0.6 to 0.8 us after en (the start-up's review, case P2); the row startup_settle holds this settling under 0.8 us at the five corners (startup bench). The host's bias then lifts ibias only from the sense level, startn falls to some 50 mV and the start-up lets go. ibias settles within 5 mV 105 to 162 ns after the step (the same deck at ss_cold, tt and ff_hot, at ff and fs at 1.98 V and -40 C, and at sf at 1.62 V and -40 C), and every first code of the wake bench is exact at all five corners; the row reads 1.688 us at ss_cold (signoff sim, wake). With the step as late as 1.03 us, at the first decision, the first codes at ss_cold and the worst phase are still exact (a converter run).
 - **The start-up's load kicked startn to -0.34 V at wake.** With the enable switch on the vdd side, the long load's channel charge moved as its source rose to vdd (the deck above, ff_hot). The load now sits at vdd, always on with its gate at vss, and the switch lies between it and startn.
 - **The follower's gate charge lifted startn to 2.15 V** as ibias rose (the deck, ff_hot). A 1/2 um NMOS gate, 17 fF, on startn holds it at 1.86 V.
 - **Preamplifier tail node under vss at wake (design review, V2).** As the tail units turn on they draw channel charge from the tail node, which nothing else holds while the pair is off: -0.185 V at ff_hot (converter run, +1.25 V in, probes on every preamplifier node), and -0.22 V once the start-up pulled the reference down fast (the deck). A follower on startn now holds the tail up while the start-up runs; the tail stays above +0.129 V (converter run, ff_hot, with the bias at once and stepped at 0.8 us).
 - **Preamplifier outputs under vss at wake.** When ibias rose before the tail ran, the sources' channel charge pulled the outputs to -68 mV (converter run, ff_hot, before the start-up), which puts the latch's input pair over 1.98 V. The limiter now pulls the reference at 11 uA at ff_hot, and with the tail follower the pair lifts the outputs before the sources turn on: they stay above +6.4 mV (converter run, ff_hot).
 - **The reference kicked over vdd at wake.** A long lvt pull-down took channel charge from the reference as it turned on and lifted it 2.5 mV over vdd (the deck, ff_hot); the sinks turning on lifted it 42 mV before the start-up (converter run, ff_hot). The pull-down is a minimum switch over the long limiter, and the reference peaks 0.6 mV over vdd (converter run, ff_hot).
-- **en's undershoot reaches the enable devices (open).** aon dips to -21.8 mV at en's rise at ff_hot, before and after the start-up, which puts XMoffp, XMenp and XMenn at 2.002 V (converter run, +1.25 V in, wake and two frames). The dip comes from the controller's output buffer on aon; no device with its gate on en can avoid it. Every other preamplifier device stays within 1.9807 V there, against 2.165 V before the start-up.
+- **en's undershoot reaches the enable devices (open).** aon dips to -21.8 mV at en's rise at ff_hot, before and after the start-up, which puts XMoffp, XMenp and XMenn at 2.002 V (converter run, +1.25 V in, wake and two frames). The dip comes from the controller's output buffer on aon; no device with its gate on en can avoid it. The enable inverter's output enb is kicked 54 mV over vdd through the inverter's own overlap as aon rises, which puts XMoffn, XMstartsw and XMstartoff at 2.03 to 2.04 V, and startn then dips 14 mV under vss (the start-up's review, case P1, at a 0.01 ns step); the stress bench reads the preamplifier's worst at 2.041 V (ff_hot), against 2.203 V before the start-up.
+- **Preamplifier outputs under vss in sleep (the start-up's review, case P3).** A host may keep its bias on through sleep. When aon falls, XMoffn pulls ibias down in some 30 ns, and the sources' gates took the outputs to -0.233 V with them, where they stayed under -20 mV through the sleep (a converter run at ff_hot, 12 uA held on; the cell before the start-up read -0.230 V). Two long NMOS switches on enb now hold the outputs at vss while en is low, and the stress bench sleeps and wakes again with the bias kept on.
 
 - **Comparator devices over 1.98 V at ff_hot (design review, V2; open after three attempts).** On the whole-converter stress bench the comparator read 2.649 V before this work (latch 55 of 60 devices over, preamplifier 28 of 75).
   1. The preamplifier's start-up holds its tail up until the host's bias comes, so the tail no longer passes vss at wake (-0.185 V before, +0.129 V after), and the reference peaks at 1.981 V (2.022 V before).
