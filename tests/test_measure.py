@@ -202,8 +202,12 @@ class FirstCorrect(unittest.TestCase):
             wake.first_correct([512, 512], [1688.0], 512)
 
     def test_worst_phase_of_en(self):
-        # en rises 1 ns after the clock's falling edge
-        self.assertAlmostEqual((wake.EN_RISE_NS + 0.5 - 41.75) % 62.5, 1.0)
+        # en crosses mid-supply 1 ns after the clock's falling edge
+        self.assertAlmostEqual((wake.WORST_PHASE_NS + 0.5 - 41.75) % 62.5, 1.0)
+
+    def test_best_phase_of_en(self):
+        # en crosses mid-supply 4 ns before the clock's falling edge
+        self.assertAlmostEqual((wake.BEST_PHASE_NS + 0.5 - 41.75) % 62.5, 62.5 - 4.0)
 
 
 class EnToBusy(unittest.TestCase):
