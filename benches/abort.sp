@@ -11,7 +11,8 @@ camber-sar abort: en cut in mid-frame and raised again, then cut after edge 13, 
 
 .save v(done) v(busy) v(code)
 .control
-tran 0.2n 5.9u 0 0.5n
+* 2 ns maximum step, as the converter benches
+tran 0.2n 5.9u 0 2n
 meas tran t1 when v(done)=0.8 rise=1
 meas tran vdone max v(done)
 let r1 = t1 + 20n

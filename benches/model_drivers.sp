@@ -112,6 +112,9 @@ Cwire_n5_in n5_in 0 18f
 Cwire_n3_in n3_in 0 18f
 Cwire_n1_in n1_in 0 18f
 
+* KLU solver: less CPU with the extracted array, same waveforms
+.option klu
+
 .control
 save v(xp) v(xn) v(vrefp) v(p8) v(n7) v(p6) v(n5) v(p4) v(n3) v(p2) v(n1) v(p0)
 tran 0.25n 662n

@@ -3,6 +3,8 @@ model block run: the comparator's trip at four common modes across the conversio
 .csparam supply={vdd}
 * as in the offset bench: the 1 ns step must not run over the latch's decision
 .option trtol=1 reltol=1e-4
+* KLU solver: less CPU, same trips
+.option klu
 
 * SUPPLIES, CLOCK
 Vdd vdd 0 {vdd}

@@ -8,7 +8,8 @@ camber-sar powerdown: en low, clock running, bias off; mean supply current after
 
 .save v(busy) i(Vdd) i(Vref)
 .control
-tran 0.5n 3u 0 1n
+* 2 ns maximum step, as the converter benches
+tran 0.5n 3u 0 2n
 meas tran busy_max max v(busy) from=1u to=3u
 meas tran idd avg i(Vdd) from=1u to=3u
 meas tran iref avg i(Vref) from=1u to=3u

@@ -36,7 +36,8 @@ def bench_body(vd, t_stop_ns, rref=10.0, en_rise_ns=EN_RISE_NS, probes=(), bias=
 
 .save v(done) {bits} {probed}
 .control
-tran 0.2n {t_stop_ns}n 0 0.5n
+* 2 ns maximum step: the edges set the step, and codes and done times match a 0.5 ns one (doc/design-notes.md)
+tran 0.2n {t_stop_ns}n 0 2n
 linearize
 wrdata codes.txt v(done) {bits}
 {probe_line}.endc
