@@ -8,8 +8,7 @@ camber-sar power: 8 conversions at 1 MS/s after wake, supply with bias plus refe
 
 .save v(done) v(vdd) v(vrefp) i(Vdd) i(Vref)
 .control
-* 2 ns maximum step, as the converter benches
-tran 0.2n 10.3u 0 2n
+tran 0.2n 10.3u 0 0.5n
 
 * from the first done to the ninth: eight whole frames
 meas tran t1 when v(done)=0.8 rise=1

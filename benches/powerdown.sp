@@ -8,8 +8,7 @@ camber-sar powerdown: en low, clock running, bias off; mean supply current after
 
 .save v(busy) i(Vdd) i(Vref)
 .control
-* 2 ns maximum step, as the converter benches
-tran 0.5n 3u 0 2n
+tran 0.5n 3u 0 1n
 meas tran busy_max max v(busy) from=1u to=3u
 meas tran idd avg i(Vdd) from=1u to=3u
 meas tran iref avg i(Vref) from=1u to=3u
