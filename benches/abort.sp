@@ -9,9 +9,11 @@ camber-sar abort: en cut in mid-frame and raised again, then cut after edge 13, 
 .param vd=-0.4 rref=10 t_en=0.2u t_cut=2.240u t_back=2.650u t_last=4.740u
 .include $ROOT/benches/converter_bench.inc
 
+* KLU solver, as the converter benches
+.option klu
 .save v(done) v(busy) v(code)
 .control
-* 2 ns maximum step, as the converter benches
+* 2 ns maximum step: counts of done and a code difference within the run, unchanged at tt and ss_cold
 tran 0.2n 5.9u 0 2n
 meas tran t1 when v(done)=0.8 rise=1
 meas tran vdone max v(done)

@@ -1,9 +1,6 @@
 * Bench around sar_adc shared by the converter decks
 * The deck sets vd, rref, t_en (en rises) and t_cut, t_back, t_last (en falls, rises, falls; later than the run when unused).
 
-* KLU solver: about 15 % less CPU a run than the default, same codes (doc/design-notes.md)
-.option klu
-
 * SUPPLIES AND REFERENCE
 Vdd vdd 0 {vdd}
 Vss vss 0 0

@@ -6,6 +6,8 @@ camber-sar power: 8 conversions at 1 MS/s after wake, supply with bias plus refe
 .param vd=0.3 rref=10 t_en=0.2u t_cut=1 t_back=2 t_last=3
 .include $ROOT/benches/converter_bench.inc
 
+* KLU solver: power as with the default within 0.05 %; a 2 ns maximum step moved it by 0.9 %
+.option klu
 .save v(done) v(vdd) v(vrefp) i(Vdd) i(Vref)
 .control
 tran 0.2n 10.3u 0 0.5n

@@ -34,10 +34,11 @@ def bench_body(vd, t_stop_ns, rref=10.0, en_rise_ns=EN_RISE_NS, probes=(), bias=
 .param vd={vd} rref={rref} t_en={en_rise_ns}n t_cut=1 t_back=2 t_last=3
 .param ibias_scale={bias["scale"]} t_bias={max(bias["bias_ns"], 1.0)}n bias_step={int(bool(bias["step"]))}
 
+* KLU solver: 10 to 17 % less CPU a run; a longer maximum step flips marginal decisions (doc/design-notes.md)
+.option klu
 .save v(done) {bits} {probed}
 .control
-* 2 ns maximum step: the edges set the step, and codes and done times match a 0.5 ns one (doc/design-notes.md)
-tran 0.2n {t_stop_ns}n 0 2n
+tran 0.2n {t_stop_ns}n 0 0.5n
 linearize
 wrdata codes.txt v(done) {bits}
 {probe_line}.endc

@@ -74,6 +74,9 @@ An earlier crossing run found the preamplifier's tail at 40.2 uA at ff, 1.98 V, 
 - **Offset bench over the CPU budget.** At trtol=1 and reltol=1e-4, with three ramps of 72 edges in all and a lone latch beside the comparator, one sample took 62 s of CPU at ff_hot, and the row's 250 samples would have taken some 230 CPU minutes of a CI run that must stay under 200 (a CI run on a clean clone, stopped). The bench now finds the rising trip with a coarse ramp of 12 edges of 4 mV and a fine one of 0.25 mV, and leaves the latch's memory to the latch bench and the lone latch's offset out: with an 18-edge fine ramp, 16.5 s a sample at ff_hot and the same trip within the 0.25 mV step on the sample we compared (-1.125 against -1.1875 mV, seed 3, `python3 -m camber.run`).
 - **Offset trips read before the latch evaluated.** With the latch's clock delay, the coarse ramp moves up to 1 mV between a clock edge and the evaluation, so a trip read at the edge lay above the fine ramp's range, and 8 of 250 samples printed no offset (a CI run on a clean clone, stopped). The bench now reads the ramp where the latch's resetb falls; 11 of 250 samples still found no trip (CI run of commit 290ac91), because the fine ramp started 4.25 mV under a trip read on a ramp that moves while x follows it through 300 ohm and 9.5 pF. The fine ramp now runs 26 edges from 6 mV under the coarse trip's edge, and the six failed samples we reran all found their trip (`python3 -m camber.run`, seeds 4, 9 and 12 at ss_hot, 16 and 20 at ff_hot, 33 at fs_hot).
 - **Offset bench still over the CPU budget.** With the coarse and fine ramps, 38 edges a sample, the CI run of commit ec1f194 took 213.2 CPU minutes against 200, and the offset row's 250 samples, some 20 s each, were its largest share. The bench now searches for the trip as the converter does: from the third edge, each decision moves the input 16 mV against it, halving each edge, so 11 decisions bring the input within 0.016 mV of the trip, and the input is settled, not moving, when the latch evaluates. On seed 3 it agrees with the two ramps within their 0.125 mV half step at four corners (-1.512 against -1.453 mV at tt, -1.634 against -1.581 at ss_cold, -1.233 against -1.143 at ff_hot, -1.353 against -1.289 at fs_hot; `python3 -m camber.run`), and takes 5.8 to 8.6 s of CPU a sample against 14.8 to 16.9 s. The search, like the converter, decides with the last decision of either sign behind it, so the figure holds the latch's memory as the converter sees it. The CI run of commit 7d5c2fa took 142.5 CPU minutes, and read an offset of -4.59 to +4.82 mV over the five corners.
+- **Sign-off near its CPU budget again.** Clean-clone CI runs read 155.9 and 192.8 CPU minutes against 200, before the wake bench went to nine runs a corner. One corner of every bench, multiplied by its rows' corners, combinations, samples and faults, came to 147 CPU minutes of benches on this machine (`signoff sim`, user plus sys): the whole-converter runs 107 of them, wake alone 42 (half of it the rerun of fault abort_flag_kept_from_idle at five corners), the offset row's 250 samples 21, the track bench 3.3. A converter run took about 4 Newton iterations a timepoint with ngspice's default Sparse solver, and the track bench stepped at most 0.1 ns, its print step, as no maximum was given. The converter, abort, power and model block runs now use KLU, the abort bench a 2 ns maximum step (its figures unchanged at tt and ss_cold), the track bench KLU and a 2 ns step (98.7 to 16.7 s at ss_hot, both residuals within 3e-7 LSB of the 0.1 ns ones), and the offset bench searches 9 steps from 4 mV around the preamplifier's own offset instead of 11 from 16 mV around zero, to the same 0.016 mV (within 0.03 mV a sample over 10 samples at tt and ff_hot, 5.1 to 4.5 s a sample). KLU alone moved the powerdown current at ff_hot by -0.8 %, so that bench keeps the Sparse solver.
+- **A longer step flipped marginal decisions.** A 2 ns maximum step in the converter runs cut their iterations by a quarter and kept every code at tt, but at fs_hot the msb_step_hot bench read 966 for +1.1 V at 12 uA, where 0.25, 0.5, 1 and 1.5 ns steps read 965, and at 8 uA a 1 ns step read 57 and 966 at the two full-scale ends where 0.25 and 0.5 ns steps read 58 and 965, which took that combination's error from 0.515 to 0.0735 LSB (converter runs of that bench's deck, and signoff sim). The full-scale ends sit within a tenth of a code of a transition there, so the converter benches keep their 0.5 ns step.
+- **Wake codes that follow round-off.** Before the host's bias settles, the first frame's decisions are taken by a comparator whose bias network is still leaving its floating state, so its codes follow the solver's round-off: at tt, best phase, 12 uA, -1.1 V, the first code read 57 with Sparse at 0.25, 0.5 and 2 ns steps and with KLU at 1 ns, 768 with KLU at 0.5 ns and 256 with KLU at 2 ns (converter runs of the wake bench's deck). The row's figure, the latest first correct conversion, stays where the late bias puts it (2.6877 us at tt, 2.6879 us at ss_cold, with Sparse at 0.5 ns and with KLU at 2 ns), but a single input whose first frame comes out right by chance can change.
 - **Wake phase check too loose.** The wake bench first required busy to lag en by 1.5 clocks, which the best phase also passes. busy rises three falling edges after en at the worst phase, so the check now asks for 2.5 clocks (wake bench, tt, 187 ns).
 - **ngspice noise vector names.** ngspice names each device's noise vector with dots (`inoise_total.m.xmltail...`), and in `.control` `@m.xpre.$device.m...` does not substitute the variable while `@m.xpre.{$device}.m...` does.
 
