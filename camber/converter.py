@@ -41,6 +41,8 @@ def bench_body(vd, t_stop_ns, rref=10.0, en_rise_ns=EN_RISE_NS, probes=(), bias=
     probed = " ".join(f"v({p})" for p in probes)
     probe_line = f"wrdata probes.txt {probed}\n" if probes else ""
     return bench_netlist(vd, rref, en_rise_ns, bias, params) + f"""
+* KLU solver: 10 to 17 % less CPU a run; a longer maximum step flips marginal decisions (design notes, Benches)
+.option klu
 .save v(done) {bits} {probed}
 .control
 tran 0.2n {t_stop_ns}n 0 0.5n
