@@ -3,7 +3,7 @@ camber-sar abort: en cut in mid-frame and raised again, then cut after edge 13, 
 .include $ROOT/spice/ctrl_io.spice
 .include $ROOT/spice/sar_ctrl_cosim.spice
 .model sar_ctrl_vvp d_cosim(simulation="ivlng" sim_args=["$ROOT/build/cosim/sar_ctrl.vvp"] delay=0.3n)
-* The cut times assume the first done at 1.856 us (edge 15 of the wake frame), which the deck checks.
+* The cut times assume the first done at 1.856 us (edge 15 of the wake frame), which the deck prints.
 * en falls 10 ns after edge 5 of frame 2 and rises 18 ns before its edge 12,
 * then falls 10 ns after edge 13 of frame 4.
 .param vd=-0.4 rref=10 t_en=0.2u t_cut=2.240u t_back=2.650u t_last=4.740u
@@ -17,13 +17,14 @@ camber-sar abort: en cut in mid-frame and raised again, then cut after edge 13, 
 tran 0.2n 5.9u 0 2n
 meas tran t1 when v(done)=0.8 rise=1
 meas tran vdone max v(done)
-let r1 = t1 + 20n
-meas tran c1 find v(code) at=$&r1
+* the first code is read where the wake frame's done must have loaded it, so a wake frame that ends without
+* done reads the code held from reset
+meas tran c1 find v(code) at=1.876u
 
 * frame 2 (cut and raised again) must end without done
 meas tran cut_area integ v(done) from=2.3u to=3.3u
-* frame 3 converts without a wake count
-meas tran t3 when v(done)=0.8 rise=2
+* frame 3 converts without a wake count: its done is the first after the cut frame
+meas tran t3 when v(done)=0.8 rise=1 from=3.3u
 let r3 = t3 + 20n
 meas tran c3 find v(code) at=$&r3
 * frame 4 (cut after edge 13) must end without done, and sleep keeps the code

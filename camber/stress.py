@@ -94,7 +94,7 @@ def stress_deck(corner, bias, kept, rows, t_stop_ns):
 {front(corner)}{body}
 {saves}
 * Gear integration: the trapezoidal rule rings on small floating nodes and reports spikes that are not there.
-.option method=gear
+.option method=gear klu
 .control
 tran 0.1n {t_stop_ns}n 0 0.5n
 {lines}

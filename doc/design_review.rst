@@ -7,8 +7,11 @@ camber-sar design review of the plan; S1 and S2 from a second reading of the
 architecture here), the review of the first circuits (F1 to F8, same document,
 section Review of the first circuits), and the reviews that each change of a block's topology gets from a
 fresh reader before it is kept (L1, L2 for the level-down gate drives, E1 to
-E6 for the comparator's equalizer, D1 to D5 for its clock delay, G1 to G5 for the release delay that replaced it). The first two reviews worked their
-cases by hand; the later ones ran benches of their own.
+E6 for the comparator's equalizer, D1 to D5 for its clock delay, G1 to G5 for the release delay that replaced it,
+P1 to P3 for the preamplifier's start-up, K1 to K4 for the latch's changes against device stress), and the
+review of the complete converter (V1 to V10 in the camber-sar design review of the plan, section Review of the
+complete converter; V4, V6, V7, V9 and V10 belong to the controller's sleep, its LVS and the datasheet, and are
+not built yet). The first two reviews worked their cases by hand; the later ones ran benches of their own.
 
 "Covered by" names the run that guards the case: a row of the project's own
 configuration (``signoff/camber-sar.toml``) or of the specification runs in CI;
@@ -367,11 +370,13 @@ construction, with no figure to judge).
        1 us after en, the release is normal from 867 ns (ss_cold), one
        cycle before the first decision at 929 ns.
      - medium
-     - Not mended. The datasheet's bias port asks for 10 uA settled
-       within 0.8 us of en.
-     - row wake (ideal bias step)
-     - reviewer's bench
-     - open
+     - The port states the bias's tolerance, 8 to 12 uA, and its arrival,
+       settled at most 0.8 us after en (case V3); a bias under 60 % lies
+       outside it.
+     - rows wake (8 uA stepped 0.8 us after en) and msb_step_hot (8 and
+       12 uA)
+     - as V1 and V3
+     - met
    * - G3
      - With en low the mirror's gate floated, held only by its diode, and
        drifted from 0.92 to 1.27 V over 450 ns at ff_hot, leaking 41 to
@@ -395,7 +400,168 @@ construction, with no figure to judge).
        nodes -0.204 V, preamplifier outputs -0.19 V; no device-by-device
        check was run.
      - low
-     - Not mended; no row measures the latch's devices.
-     - none
-     - none
+     - The output NOR's series stacks are gone (case V2); the rest of the
+       logic overshoot stands with V2.
+     - rows stress_vmax and stress_comparator_vmax at ff_hot
+     - as V2
      - open
+   * - V1
+     - With en at the synchroniser's worst phase and the host's 10 uA
+       settled 0.8 us later, as the port allowed, the first codes at
+       ss_cold were 512, 768 and 767 for inputs at codes 57, 512 and 966:
+       the first correct conversion ended 2.69 us after en against 2 us.
+       The preamplifier's reference node, held at vdd in sleep, still read
+       1.38 V at the first decision. The wake row stepped an ideal bias
+       with en.
+     - high
+     - The wake bench steps the host's current from zero to 8 uA 0.8 us
+       after en at the worst phase (clock high 45 %) and the best phase
+       (55 %), and 12 uA at the best phase. The preamplifier gained a
+       start-up: two sense units against a long load drive startn, which
+       lifts ibias through an lvt follower until the sense units carry the
+       load, pulls the reference down through a limited switch and holds
+       the tail up, so the preamplifier runs from wake; the host's bias
+       lifts ibias the last 0.1 V and the start-up lets go.
+     - row wake at five corners (three inputs under each of the three
+       conditions); row startup_settle at five corners (the loop with no
+       bias at all)
+     - wake 1.6879 us at ss_cold, every first code exact (signoff sim
+       before CI); start-up settled within 598 ns (ss_hot, startup
+       bench)
+     - met
+   * - V2
+     - At ff_hot with +1.25 V in, 86 of the comparator's 135 devices passed
+       1.98 V in abs(Vgs), abs(Vgd) or abs(Vds): at wake the ramp sources'
+       drain fell to -0.566 V, the latch's tail to -0.256 V, the
+       preamplifier's tail to -0.182 V, the mirror's gate rose to 2.080 V;
+       every cycle the output NOR's series devices saw 2.072 V. The stress
+       row covered only the front end, at 2.023 V.
+     - high
+     - The stress bench runs the whole converter through a wake, two
+       frames, a sleep and a second wake, at 12 uA with en and kept on
+       through the sleep or 0.8 us late, and measures all 300 transistors
+       of the analog blocks. Mended at their causes: the ramp sources
+       drive the ramp directly, a MIM capacitor on the latch's tail, a
+       bleed on the mirror's gate, an output latch without series stacks,
+       the start-up's tail follower, sleep switches on the preamplifier's
+       outputs. Not mended: the overshoot of logic nodes and of the
+       controller's lines at their edges, at most 75 mV, in 139 devices.
+     - rows stress_vmax, stress_front_vmax, stress_comparator_vmax and
+       stress_xmin at ff_hot
+     - 2.0553 V (latch, XMrampoff); comparator 73 of 146 devices over,
+       front end 66 of 154 (signoff sim before CI)
+     - open
+   * - V3
+     - With 12 uA the equalizer opened 16.1 ns after the fall at fs_hot
+       while x was still 2.4 mV from its value after the MSB step; under
+       about 6 uA the release reached the next rise. The port gave 10 uA
+       with no tolerance.
+     - medium
+     - The port states 10 uA +-20 %. msb_step_hot runs at 8 and 12 uA with
+       the clock high 55 %, which leaves the release the shortest low half;
+       wake runs at 8 and 12 uA. The release runs 12.8 ns (ff_hot, 12 uA)
+       to 22.8 ns (ss_cold, 8 uA) after the fall.
+     - row msb_step_hot at ss_hot and fs_hot, ibias_scale 0.8 and 1.2;
+       row wake
+     - 0.515 LSB at fs_hot, both ends; 0.0735 LSB at ss_hot, 8 uA, clock
+       high 55 % (signoff sim before CI)
+     - met
+   * - V5
+     - After a failed make core (PDK_ROOT empty) the block benches
+       included the array's schematic without a word, and make crossings
+       did not build the core first; a missing ngspice gave a traceback, a
+       bad PDK_ROOT "the cell was not read".
+     - medium
+     - Benches include the extracted array only, and a deck that places
+       the array stops with a line naming make core when it is missing;
+       a missing ngspice, Magic, netgen, KLayout or signoff, an empty
+       PDK_ROOT and one without sky130A each give one line; make
+       crossings and make review build the core first.
+     - pytest cases of tests/test_tools.py (missing array, missing tool,
+       unset and wrong PDK_ROOT, one line and exit 2)
+     - 8 cases pass
+     - met
+   * - V8
+     - The clean-clone run read 192.8 CPU minutes against 200, with more
+       drawn blocks to come.
+     - medium
+     - KLU in the converter, abort, power, track and model runs, a 2 ns
+       maximum step in the abort and track benches, an offset search of 9
+       steps around the preamplifier's own offset, and the planted abort
+       slip aimed at the one-run abort row instead of the wake row at five
+       corners. Each setting was compared before and after on the benches
+       it touches (design notes, Benches).
+     - the CI run's CPU time, and the README's table of CPU a bench
+     - (CI run)
+     - met
+   * - P1
+     - As aon rises at ff_hot, the enable inverter's output enb is kicked
+       54 mV over vdd through the inverter's own overlap, which puts the
+       start-up's switches at 2.03 V, and startn then dips 14 mV under
+       vss, 1.99 V on the follower, the tail follower and the reference
+       pull-down.
+     - medium
+     - Not mended: the same edge overshoot as V2.
+     - row stress_comparator_vmax at ff_hot
+     - as V2
+     - open
+   * - P2
+     - With no bias at all the start-up loop settles within 5 mV only 555
+       to 601 ns after en at ss_hot and two crossings, and startn still
+       swings 29 to 39 mV peak to peak 0.6 to 0.8 us after en; the notes
+       claimed 0.5 us. The loop is stable (under 1 mV by 1.5 us).
+     - low
+     - The notes give the reviewer's figures; a row holds the settling
+       under the bias's arrival limit.
+     - row startup_settle at five corners
+     - 598 ns at ss_hot (startup bench)
+     - met
+   * - P3
+     - A host that keeps its bias on through sleep: when aon falls, ibias is
+       pulled down in some 30 ns and the sources' gates took the
+       preamplifier's outputs to -0.233 V at ff_hot, under -20 mV for the
+       whole sleep (older than the start-up).
+     - medium
+     - Two long NMOS switches on enb hold the outputs at vss while en is
+       low; the stress bench sleeps with the bias kept on.
+     - row stress_comparator_vmax (run with the bias kept through the
+       sleep)
+     - as V2
+     - met
+   * - K1
+     - At the first low half after wake at ff_hot the ramp floats while
+       the ramp sources are still nearly off, and bias_p's fall pulls it
+       to -75 mV (-88 mV at ff, 1.98 V, -40 C), 2.055 to 2.068 V across the
+       ramp sources.
+     - medium
+     - The bleed's switch (K2) now takes bias_p down from vdd at wake, so
+       bias_p falls before the first fall.
+     - row stress_comparator_vmax at ff_hot
+     - as V2
+     - open
+   * - K2
+     - The bleed's NMOS switch, gate on en, passed nothing above 1.3 to
+       1.5 V, so bias_p stayed at 2.04 V until the first fall at ff_hot.
+     - medium
+     - The switch is a PMOS on en's complement.
+     - row stress_comparator_vmax at ff_hot
+     - as V2
+     - open
+   * - K3
+     - The notes' 8.5 ns between the release and the next rise at ss_cold
+       with 8 uA holds at a 50 % clock; at the port's 55 % it is 4.9 to
+       5.6 ns.
+     - low
+     - The ramp capacitor's comment and the notes give the 55 % figure;
+       msb_step_hot runs at 55 %.
+     - row msb_step_hot (clock high 55 %)
+     - as V3
+     - met
+   * - K4
+     - The bleed's comment said it leaks a few nA in use; it carries
+       0.55 fA at ff_hot, 8 uA.
+     - low
+     - The comment is corrected.
+     - (comment)
+     - none
+     - kept

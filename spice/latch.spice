@@ -33,7 +33,7 @@
 * release delay: the host's 10 uA into the preamplifier's diode, mirrored 1:1 by its 2/8 um unit
 .param bias_n_w=2
 .param bias_n_l=8
-* start-up bleed: l=4 keeps its leak at a few nA where bias_p sits 0.2 V above ibias (ff, 1.98 V)
+* start-up bleed: l=4 keeps its leak under 1 fA where bias_p sits 0.26 V above ibias in use (ff_hot, 8 uA)
 .param bleed_l=4
 * PMOS mirror of the delay: diode, two ramp sources (2.2 uA) and the trip load (1.1 uA); l=2 for output resistance,
 * Vsg 1.1 to 1.3 V leaves the ramp sources saturated up to the trip, 0.8 to 0.91 V
@@ -45,7 +45,8 @@
 .param trip_l=4
 * ramp capacitor: MIM like the array, so the delay follows the array's capacitance corner; with the trip device's gate
 * about 35 fF, and the equalizer opens 14.5 to 19.5 ns after the clock's fall at the five corners with 10 uA,
-* 12.8 ns (ff_hot, 12 uA) to 22.8 ns (ss_cold, 8 uA) at the bias port's ends, 8.5 ns before the next rise
+* 12.8 ns (ff_hot, 12 uA) to 22.8 ns (ss_cold, 8 uA) at the bias port's ends, 4.9 ns before the next rise with
+* the clock high for 55 % of its period
 .param ramp_cap_w=3
 .param ramp_cap_l=3
 * delay switches: minimum PMOS, little charge into ramp and held; set beats the keeper's 2 um stack
@@ -84,8 +85,12 @@ XMbufn2 resetb clock vss vss sky130_fd_pr__nfet_01v8 w={buffer_n_w} l={logic_l} 
 XMbiasn bias_p ibias vss vss sky130_fd_pr__nfet_01v8 w={bias_n_w} l={bias_n_l} nf=1 ad={bias_n_w*0.29} as={bias_n_w*0.29} pd={2*(bias_n_w+0.29)} ps={2*(bias_n_w+0.29)}
 * While the host's bias rises, the mirror unit's channel charge lifts bias_p above vdd, where the diode cannot
 * pull it back. The bleed, on while bias_p sits a threshold above ibias, takes bias_p down into ibias until the
-* unit conducts; in use it is off. Its switch opens it in sleep, where ibias is at vss and bias_p at vdd.
-XMbleedsw bleed en bias_p vss sky130_fd_pr__nfet_01v8 w={switch_w} l={logic_l} nf=1 ad={switch_w*0.29} as={switch_w*0.29} pd={2*(switch_w+0.29)} ps={2*(switch_w+0.29)}
+* unit conducts; in use it is off. Its switch opens it in sleep, where ibias is at vss and bias_p at vdd. The
+* switch is a PMOS on en's complement: an NMOS on en passed nothing above 1.3 to 1.5 V, and bias_p stayed at
+* 2.04 V until the first fall (the latch's review, case K2).
+XMenbarp en_b en vdd vdd sky130_fd_pr__pfet_01v8 w={logic_p_w} l={logic_l} nf=1 ad={logic_p_w*0.29} as={logic_p_w*0.29} pd={2*(logic_p_w+0.29)} ps={2*(logic_p_w+0.29)}
+XMenbarn en_b en vss vss sky130_fd_pr__nfet_01v8 w={logic_n_w} l={logic_l} nf=1 ad={logic_n_w*0.29} as={logic_n_w*0.29} pd={2*(logic_n_w+0.29)} ps={2*(logic_n_w+0.29)}
+XMbleedsw bleed en_b bias_p vdd sky130_fd_pr__pfet_01v8 w={switch_w} l={logic_l} nf=1 ad={switch_w*0.29} as={switch_w*0.29} pd={2*(switch_w+0.29)} ps={2*(switch_w+0.29)}
 XMbleed ibias ibias bleed vdd sky130_fd_pr__pfet_01v8 w={switch_w} l={bleed_l} nf=1 ad={switch_w*0.29} as={switch_w*0.29} pd={2*(switch_w+0.29)} ps={2*(switch_w+0.29)}
 XMbiasp bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w={bias_p_w} l={bias_p_l} nf=1 ad={bias_p_w*0.29} as={bias_p_w*0.29} pd={2*(bias_p_w+0.29)} ps={2*(bias_p_w+0.29)}
 XMramp1 ramp bias_p vdd vdd sky130_fd_pr__pfet_01v8 w={bias_p_w} l={bias_p_l} nf=1 ad={bias_p_w*0.29} as={bias_p_w*0.29} pd={2*(bias_p_w+0.29)} ps={2*(bias_p_w+0.29)}

@@ -32,7 +32,7 @@ We keep here each failure we met while building the converter, with its cause an
 - **The latch's tail kicked below ground at wake (V2).** In sleep the preamplifier's outputs sit at vss and the tail settles at 0.1 V; the tail device's turn-on at the first evaluation drew its channel charge from the tail and took it to -0.26 V, 2.24 V across the tail device. A 3.5 x 3.5 um MIM capacitor on the tail keeps it at +0.043 V, and its overshoot at the reset fell from 2.071 to 2.046 V (same run).
 - **The mirror's gate lifted above vdd at wake (V2).** While the host's bias rises at wake, the mirror unit's channel charge, of which the model gives the drain a share, lifts bias_p where the diode cannot pull it back: 2.079 V at ff_hot. A cascode with its gate at vdd moved the charge onto its own source, which rose to 3.81 V, and was dropped. A bleed now takes bias_p down into ibias while bias_p sits a threshold above ibias; in use it is 0.2 V or more under its threshold. bias_p peaks at 1.992 V, at en's rise (same run).
 - **The output NOR's series node floated above vdd (V2, G5).** When outn rose with set_r already high, the upper PMOS turned off with the series node at vdd and both devices off, and its gate's edge lifted the node to 2.07 V (2.137 V in the review). The output latch is now two weak inverters, each output pulled low by its set input, with no series stack. With it and the tail capacitor the latch bench at ss_cold resolves 3 mV in 7.23 ns (5.95 ns before) and takes 404 fC a cycle (368 fC), and the power row reads 130.40 uW at tt (128.78 uW) (`python3 -m camber.run`, `signoff sim`).
-- **The release came later with the ramp sources on the ramp.** Their drains joined the ramp's capacitance, and the equalizer opens 0.2 to 0.9 ns later than before: 14.5 to 19.5 ns after the clock's fall at the five corners with 10 uA, 12.8 ns at ff_hot with 12 uA and 22.8 ns at ss_cold with 8 uA, which leaves the preamplifier 8.5 ns before the next rise (a copy of the latch bench with the bias scaled, `python3 -m camber.run`). msb_step_hot reads 0.515 LSB at fs_hot and 0.0735 LSB at ss_hot at both 8 and 12 uA, 0.0735 LSB at ss_cold with 8 uA, and the static bench at ss_cold with 8 uA 0.3837 LSB, its figure at 10 uA (signoff sim; static.measure with the bias scaled).
+- **The release came later with the ramp sources on the ramp.** Their drains joined the ramp's capacitance, and the equalizer opens 0.2 to 0.9 ns later than before: 14.5 to 19.5 ns after the clock's fall at the five corners with 10 uA, 12.8 ns at ff_hot with 12 uA and 22.8 ns at ss_cold with 8 uA, which leaves the preamplifier 8.5 ns before the next rise with the clock high for half its period and 4.9 to 5.6 ns at the port's 55 % (a copy of the latch bench with the bias scaled, `python3 -m camber.run`; the latch's review, case K3). msb_step_hot reads 0.515 LSB at fs_hot and 0.0735 LSB at ss_hot at both 8 and 12 uA, 0.0735 LSB at ss_cold with 8 uA, and the static bench at ss_cold with 8 uA 0.3837 LSB, its figure at 10 uA (signoff sim; static.measure with the bias scaled).
 - **Logic edges still carry the latch's nodes past the rails (V2, open).** After the fixes above the largest |Vgs|, |Vgd| or |Vds| of a latch device at ff_hot is 2.048 V (same run as above), and most logic devices read 1.99 to 2.05 V: held floats at 2.033 V after the set device turns off at wake, while the mirror is too weak to bleed it; hold's fall couples clock to -0.065 V through the hold gate's PMOS; set_r and set_s rise to 2.036 V and the decision nodes fall to -0.054 V at the reset; en's own edge reaches -0.024 V. A stiffer clock inverter and weaker sense pull-ups moved the overshoot to hold (2.048 V) and sense_rb (2.041 V) and were dropped. Mending these needs the edges' rates set against each node's drive, gate by gate.
 
 - **First conversion wrong with a late bias (design review, V1).** The host's 8 uA, stepped 0.8 us after en, had to charge some 6 pF of NMOS mirror gates on ibias (47 units of 2/8 um and the latch's mirror) before the sinks could pull the reference's 2.6 pF of PMOS gates down from vdd; the preamplifier settled 550 to 700 ns after the step (a deck of the preamplifier and latch, ss_cold), while the first decision comes 170 to 230 ns after it. The wake row read 2.69 us at ss_cold, first codes 512, 640 and 767 for inputs at codes 57, 512 and 966 (signoff sim, wake). A start-up now runs the preamplifier from wake (section START-UP). Two sense units, equal to the mirror's, against a long PMOS load drive startn; startn lifts ibias through an lvt follower until the sense units carry the load, 0.15 to 0.48 uA a unit over the corners against the 0.89 uA a diode unit carries at 8 uA, and pulls the reference down through a switch over a long limiter (8 uA at ss_cold to 11 uA at ff_hot), so the tail runs before the host's bias comes. The wait loop's first peak is 40 to 92 mV over its level, and with no bias at all ibias settles within 5 mV 555 to 601 ns after en at ss_hot and at the crossings of ff at 1.62 V and 85 C and sf at 1.62 V and -40 C, with startn still swinging 29 to 39 mV 0.6 to 0.8 us after en (the start-up's review, case P2); the row startup_settle holds this settling under 0.8 us at the five corners (startup bench). The host's bias then lifts ibias only from the sense level, startn falls to some 50 mV and the start-up lets go. ibias settles within 5 mV 105 to 162 ns after the step (the same deck at ss_cold, tt and ff_hot, at ff and fs at 1.98 V and -40 C, and at sf at 1.62 V and -40 C), and every first code of the wake bench is exact at all five corners; the row reads 1.688 us at ss_cold (signoff sim, wake). With the step as late as 1.03 us, at the first decision, the first codes at ss_cold and the worst phase are still exact (a converter run).
@@ -48,7 +48,7 @@ We keep here each failure we met while building the converter, with its cause an
   1. The preamplifier's start-up holds its tail up until the host's bias comes, so the tail no longer passes vss at wake (-0.185 V before, +0.129 V after), and the reference peaks at 1.981 V (2.022 V before).
   2. The latch's ramp sources drive the ramp directly, its tail carries a MIM capacitor, a bleed holds the mirror's gate at wake, and the output latch lost its series stacks. The latch's worst fell from 2.649 to 2.048 V (the designer's probe of every latch node, ff_hot).
   3. A stiffer clock inverter and weaker sense pull-ups in the latch moved the overshoot to hold (2.048 V) and sense_rb (2.041 V) and were not kept.
-  The stress bench now reads 2.055 V for the comparator at ff_hot, 71 of 144 devices over (`signoff sim`, stress, on the merged cells). What remains is the overshoot of logic nodes at their edges, at most 75 mV, in the latch's clock gate, ramp, held, set and decision nodes and in the preamplifier's enable inverter; aon itself, the controller's line, dips 22 mV under vss at en's rise. Holding every one under 1.98 V needs each gate's edge rate set against the node it couples into, gate by gate, and the controller's lines entering the blocks without their overshoot. The devices stand in `signoff/pending` with their figures.
+  The latch's review then found the ramp still pulled to -75 mV at the first low half after wake, and the mirror's gate at 2.04 V until the first fall, because the bleed's NMOS switch passed nothing above 1.3 to 1.5 V (Design review, cases K1 and K2). The switch is now a PMOS on en's complement, and the ramp sources read 2.021 V (2.055 V before). The stress bench now reads 2.048 V for the comparator at ff_hot, 74 of 148 devices over (`signoff sim`, stress). What remains is the overshoot of logic nodes at their edges, at most 75 mV, in the latch's clock gate, ramp, held, set and decision nodes and in the preamplifier's enable inverter; aon itself, the controller's line, dips 22 mV under vss at en's rise. Holding every one under 1.98 V needs each gate's edge rate set against the node it couples into, gate by gate, and the controller's lines entering the blocks without their overshoot. The devices stand in `signoff/pending` with their figures.
 
 ## Sampling switches and drivers
 
