@@ -14,9 +14,9 @@ camber-sar is a 10-bit, 1 MS/s fully differential SAR ADC hard IP on SKY130 (sky
 
 ## Results
 
-The table holds the specification's rows as `signoff run signoff/camber-sar.toml` judges them. The static and convert rows, and every bench that simulates the whole converter, are judged on the drawn and extracted core (`make core`: the capacitor array with its wiring capacitance); the other blocks are simulated from their SPICE netlists with estimated wire loads (signoff prints "on the schematic" for every row in which some block is a schematic). The sndr and inl rows come from the Python model, fitted at each corner from block runs inside its own bench, and the agree row from the same fit inside the static bench. The logic row counts the failed cases of the controller's cocotb bench and Icarus reset test, and the setup, hold and drc rows come from the stock OpenROAD flow. Every row has a figure. The stress row misses and stands in `signoff/pending`.
+The table holds the specification's rows as `signoff run signoff/camber-sar.toml` judges them. The static and convert rows, and every bench that simulates the whole converter, are judged on the drawn and extracted core (`make core`: the capacitor array with its wiring capacitance); the other blocks are simulated from their SPICE netlists with estimated wire loads (signoff prints "on the schematic" for every row in which some block is a schematic). The sndr and inl rows come from the Python model, fitted at each corner from block runs inside its own bench, and the agree row from the same fit inside the static bench. The logic row counts the failed cases of the controller's cocotb bench and Icarus reset test, and the setup, hold and drc rows come from the stock OpenROAD flow. Every row has a figure. The three stress rows miss and stand in `signoff/pending`: 140 of the 302 transistors of the analog blocks pass 1.98 V at ff_hot by up to 73 mV, each by the overshoot of a logic node or of a controller's line at its edges (design notes).
 
-Figures of the CI run of commit 109d53e on a clean clone (2026-12-25, `.ci/run`, 8 cores), copied from its `spec/table.md`:
+Figures of the CI run of commit 8cbaff1 on a clean clone (2026-12-25, `.ci/run`, 8 cores), copied from its `spec/table.md`:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -24,17 +24,17 @@ Figures of the CI run of commit 109d53e on a clean clone (2026-12-25, `.ci/run`,
 | six DC inputs across full scale, worst error after offset and gain removal, extracted core (1 LSB = 2.34 mV) | at most 1 | 0.3837 | LSB | tt | 0.325 | 0.3837 | met on the schematic |
 | end of the first correct conversion after enable | at most 2 | 1.6879 | us | ss_cold | 1.6877 | 1.6879 | met on the schematic |
 | three mid-scale codes with Vrefp through 200 ohm against 10 ohm, no buffer | at most 1 | 0 | LSB | ss_hot | 0 | 0 | met on the schematic |
-| analog supply plus reference power at 1 MS/s | at most 300 | 128.78 | uW | tt | 128.78 | 128.78 | met on the schematic |
-| comparator input-referred noise: preamplifier .noise plus latch noise over preamplifier gain | at most 0.6 | 0.1751 | mV | ss_hot | 0.1751 | 0.1751 | met on the schematic |
-| comparator offset, mean plus and minus three sigma over fixed-seed mismatch, no trim | at least -12, at most 12 | -5.5489 | mV | fs_hot, 3sigma of 50 samples | -5.5489 | 5.2241 | met on the schematic |
-| model SNDR near 490 kHz with capacitor mismatch, kT/C, switch resistance, comparator noise and offset, reference settling | at least 55 | 59.825 | dB | ff_hot | 59.825 | 60.427 | met on the schematic |
+| analog supply plus reference power at 1 MS/s | at most 300 | 131.3 | uW | tt | 131.3 | 131.3 | met on the schematic |
+| comparator input-referred noise: preamplifier .noise plus latch noise over preamplifier gain | at most 0.6 | 0.16842 | mV | ss_hot | 0.16842 | 0.16842 | met on the schematic |
+| comparator offset, mean plus and minus three sigma over fixed-seed mismatch, no trim | at least -12, at most 12 | 5.52 | mV | ss_hot, 3sigma of 50 samples | -4.6819 | 5.52 | met on the schematic |
+| model SNDR near 490 kHz with capacitor mismatch, kT/C, switch resistance, comparator noise and offset, reference settling | at least 55 | 59.917 | dB | ff_hot | 59.917 | 60.457 | met on the schematic |
 | noise-free model codes against the transistors on the six DC inputs | at most 1 | 1 | LSB | fs_hot | 0 | 1 | met on the schematic |
 | failed cases of the controller's cocotb bench and Icarus reset test | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack of the routed controller at 16 MHz, over the flow's slow and fast corners | at least 0 | 1.797 | ns | tt | 1.797 | 1.797 | met |
 | worst hold slack of the routed controller, over the flow's slow and fast corners | at least 0 | 0.1358 | ns | tt | 0.1358 | 0.1358 | met |
 | DRC errors in the controller's final GDS | at most 0 | 0 |  | tt | 0 | 0 | met |
-| model INL from the ramp record | at most 1 | 0.427 | LSB | ss_cold | 0.1766 | 0.427 | met on the schematic (stretch) |
-| analog supply current with the converter disabled | at most 2 | 0.56293 | uA | ff_hot | 0.56293 | 0.56293 | met on the schematic (stretch) |
+| model INL from the ramp record | at most 1 | 0.427 | LSB | ss_cold | 0.1697 | 0.427 | met on the schematic (stretch) |
+| analog supply current with the converter disabled | at most 2 | 0.52563 | uA | ff_hot | 0.52563 | 0.52563 | met on the schematic (stretch) |
 | controller power from the flow at 16 MHz (not part of the 300 uW row) | no limit | 96.484 | uW | tt | 96.484 | 96.484 | measured (stretch) |
 
 The project's own rows (the design review's guards, `signoff/camber-sar.toml`) in the same run:
@@ -43,20 +43,23 @@ The project's own rows (the design review's guards, `signoff/camber-sar.toml`) i
 |---|---|---|---|---|---|---|---|
 | preamplifier differential gain, lower of the two ends of the conversion common mode (x at 0.14 and 0.44 V) | at least 5 | 6.0651 |  | fs_hot | 6.0651 | 10.271 | met on the schematic |
 | smallest Vds - Vdsat of every preamplifier device at both ends of the conversion common mode | at least 0 | 93.374 | mV | fs_hot | 93.374 | 247.06 | met on the schematic |
-| x's residual at the sampling edge after a full-scale step, against a copy that tracked for 1.2 us (LSB at x) | at most 0.25 | 1.0825e-06 | LSB | ss_hot | 1.1576e-07 | 1.0825e-06 | met on the schematic |
-| held difference after the hold switch closes, same step and copy (LSB at x) | at most 0.25 | 0.0006315 | LSB | ss_hot | 9.0074e-05 | 0.0006315 | met on the schematic |
+| x's residual at the sampling edge after a full-scale step, against a copy that tracked for 1.2 us (LSB at x) | at most 0.25 | 1.002e-06 | LSB | ss_hot | 7.2942e-07 | 1.002e-06 | met on the schematic |
+| held difference after the hold switch closes, same step and copy (LSB at x) | at most 0.25 | 0.00081194 | LSB | ss_hot | 0.00018015 | 0.00081194 | met on the schematic |
 | done pulses of a frame in which en falls after edge 5 and rises again before edge 12 | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | done pulses of a frame in which en falls 10 ns after edge 13 | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | code of the first frame after the cut against the first frame before it, same input | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| largest \|Vgs\|, \|Vgd\| or \|Vds\| of every device of the bootstrap, top_reset, hold_sw and drivers over two frames with +-1.25 V in | at most 1.98 | 2.0227 | V | ff_hot | 2.0227 | 2.0227 | missed on the schematic |
-| lowest x over the same two frames (junctions stay off) | at least -0.3 | -0.11572 | V | ff_hot | -0.11572 | -0.11572 | met on the schematic |
+| largest \|Vgs\|, \|Vgd\| or \|Vds\| of every device of every analog block, whole converter through a wake, two frames with -1.25 then +1.25 V in, a sleep and a second wake; bias 12 uA with en and kept through the sleep, or 0.8 us late and stopped with en | at most 1.98 | 2.053 | V | ff_hot | 2.053 | 2.053 | missed on the schematic |
+| the same for the bootstraps, hold_sw, top_reset and the 18 drivers | at most 1.98 | 2.053 | V | ff_hot | 2.053 | 2.053 | missed on the schematic |
+| the same for the preamplifier and the latch | at most 1.98 | 2.0482 | V | ff_hot | 2.0482 | 2.0482 | missed on the schematic |
+| lowest x over the same runs (junctions stay off) | at least -0.3 | -0.1155 | V | ff_hot | -0.1155 | -0.1155 | met on the schematic |
+| the preamplifier's start-up loop with the host's bias absent: last time ibias is 5 mV or more from its held level, after en rises | at most 800 | 596.52 | ns | ss_hot | 356.19 | 596.52 | met on the schematic |
 | violations the detailed router left in the routed controller | at most 0 | 0 |  | tt | 0 | 0 | met |
 | nets of the routed controller that break the antenna rule | at most 0 | 0 |  | tt | 0 | 0 | met |
 | slew violations of the routed controller, slow and fast corners | at most 0 | 0 |  | tt | 0 | 0 | met |
 | capacitance violations of the routed controller, slow and fast corners | at most 0 | 0 |  | tt | 0 | 0 | met |
 | fanout violations of the routed controller | at most 0 | 0 |  | tt | 0 | 0 | met |
 | the whole converter at 1.98 V and -40 C: full-scale ends and the codes 1.5 LSB inside the quarter-scale carries, worst error after offset and gain removal, extracted core (1 LSB = 2.34 mV) | at most 1 | 0.0733 | LSB | tt temp=-40 vdd=1.98 | 0.0733 | 0.0733 | met on the schematic |
-| the whole converter: full-scale ends and the codes half an LSB inside the quarter-scale carries, worst error after offset and gain removal, extracted core (1 LSB = 2.34 mV) | at most 1 | 0.515 | LSB | fs_hot | 0.0735 | 0.515 | met on the schematic |
+| the whole converter: full-scale ends and the codes half an LSB inside the quarter-scale carries, worst error after offset and gain removal, extracted core (1 LSB = 2.34 mV) | at most 1 | 0.515 | LSB | fs_hot ibias_scale=0.8 | 0.0735 | 0.515 | met on the schematic |
 
 The drawn core, `signoff run signoff/cdac.toml` in the same run: DRC and LVS (Magic, netgen) and C-only extraction pass, and the worst bit weight of the extracted array against the binary ratio is 0.0167 LSB (at most 0.25). The array with its dummy ring is 169.7 x 215.6 um (36586 um^2).
 
@@ -107,7 +110,30 @@ make datasheet           # doc/datasheet.md from the figures of the last signoff
 
 ngspice 45 with XSPICE d_cosim and its Icarus shim (ivlng.vpi), Icarus Verilog 13, Yosys with read_slang, Magic, netgen and KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` (sky130hd), Python 3 with NumPy, gdstk, matplotlib, pytest and cocotb 2.1, GNU make, and the sky130A PDK under `$PDK_ROOT`. The project's sign-off is `signoff`, a tool the project needs but does not contain: `make test` runs `signoff run signoff/cdac.toml` and `signoff run signoff/camber-sar.toml`, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`. CI (`.ci/run`) installs what is missing, checks for every tool it calls, builds the controller for co-simulation and runs `make test`.
 
-The CI run of commit 109d53e took 20.5 minutes (1228 s) of wall time on 8 cores and 155.9 minutes (9240 s user, 114 s sys) of CPU time (user plus sys, `time bash .ci/run`), within the project's budget of 200 CPU minutes, which a 2-core machine of 120 minutes needs. The controller's flow inside it took 268 s of wall time and 150 s of CPU (the flow bench's own flow_wall_s and flow_cpu_s). The run of commit ec1f194 had taken 213.2 CPU minutes; the offset bench's search, which replaced its two ramps, brought it under the budget.
+The CI run of commit 8cbaff1 on a clean clone took 20.2 minutes (1214 s) of wall time on 8 cores and 137.6 minutes (8061 s user, 197 s sys) of CPU time (user plus sys, `time bash .ci/run`), within the 150 CPU minutes that leave room for the drawn comparator and front end, and within the project's budget of 200, which a 2-core machine of 120 minutes needs. Earlier clean-clone runs read 155.9 (commit 109d53e, the README's run then) and 192.8 CPU minutes on another machine; machines differ by a quarter. The controller's flow inside it took 281 s of wall time and 125 s of CPU (the flow bench's own flow_wall_s and flow_cpu_s).
+
+CPU of each bench, from `signoff sim` of one corner on the same machine after the CI run (user plus sys of the command, its ngspice runs included), times the runs that `signoff run` makes of it: its rows' corners, `at` combinations and samples, and the reruns of the planted faults aimed at it. The sum, 128.5 minutes, leaves 9 for the builds, the unit tests, the controller's testbench and the array's configuration.
+
+| bench | one run | s at one corner | runs in `signoff run` | CPU minutes |
+|---|---|---|---|---|
+| static | six inputs, two frames each, and the model's block runs for the agree row | 346.2 (tt) | 5 corners | 28.9 |
+| wake | three inputs under three host conditions, one frame each | 277.9 (tt) | 5 corners | 23.2 |
+| offset | one mismatch sample, a 9-step trip search | 5.0 (tt, a fiftieth of 50 samples) | 5 corners x 50 samples | 20.9 |
+| convert | sixteen inputs, two frames each | 740.5 (tt) | tt | 12.3 |
+| model | block runs, fit, 8192-point and ramp records | 68.2 (tt) | 5 corners, and 5 for the sndr fault | 11.4 |
+| msb_step_hot | four inputs, two frames each | 158.8 (ss_hot, 8 uA) | 2 corners x 2 bias scales | 10.6 |
+| msb_step | four inputs, two frames each | 195.4 (tt, 1.98 V, -40 C) | 2 corners | 6.5 |
+| reference | three inputs at 10 and at 200 ohm | 242.3 (ss_hot) | ss_hot | 4.0 |
+| power | eight frames after wake | 139.2 (tt) | tt | 2.3 |
+| flow | the controller through the stock flow | 124.9 | once | 2.1 |
+| abort | one 5.9 us run | 57.9 (tt) | tt, and 1 for the abort fault | 1.9 |
+| stress | two whole-converter runs of 3.6 us | 114.3 (ff_hot) | ff_hot | 1.9 |
+| track | two front-end copies | 20.5 (ss_hot) | 2 corners | 0.7 |
+| startup | preamplifier and latch, 3.1 us | 6.7 (tt) | 5 corners | 0.6 |
+| headroom | operating points at both common-mode ends | 2.3 (tt) | 5 corners, and 5 for the pair fault | 0.4 |
+| noise | .noise and the latch's terms | 19.7 (ss_hot) | ss_hot | 0.3 |
+| powerdown | en low, clock running | 19.3 (ff_hot) | ff_hot | 0.3 |
+| logic | cocotb cases and the Icarus reset test | 4.4 | once, and 1 for the logic fault | 0.1 |
 
 ## Documents
 

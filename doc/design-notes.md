@@ -77,17 +77,17 @@ We keep here each failure we met while building the converter, with its cause an
 
 ## Crossings
 
-Each block's shortest bench ran once, outside CI, at the crossings of the specification's ranges that the five corners do not reach: `make crossings` (`python3 -m camber.crossings switch_tb headroom` and `python3 -m camber.crossings latch_tb preamp_tb`, with the extracted core; the switch and headroom columns on the cells of the commit that added the latch's equalizer, the latch and preamplifier columns again on the latch with its release delay, before its mirror got the sleep switch that is off while en is high). Passives high is the slow end (resistance and capacitance high). Every figure is within its block budget of the architecture (the column heads), so no crossing became a row of its own; fs_hot, the crossing that the first corners missed, is a locked corner. These benches take one block at a time: the review of the latch's delay swept the comparator with the drawn array over five processes, both supply ends and both temperature ends, and found the MSB-step case of the Comparator notes at 1.98 V and -40 C. It is mended, and the row msb_step holds it at tt and fs_hot.
+Each block's shortest bench ran once, outside CI, at the crossings of the specification's ranges that the five corners do not reach: `make crossings` (`python3 -m camber.crossings switch_tb headroom` and `python3 -m camber.crossings latch_tb preamp_tb`, with the extracted core; the switch columns on the cells of the commit that added the latch's equalizer, the latch, preamplifier and headroom columns again on the cells of commit 8cbaff1, with the preamplifier's start-up and the latch's changes against device stress). Passives high is the slow end (resistance and capacitance high). Every figure is within its block budget of the architecture (the column heads), so no crossing became a row of its own; fs_hot, the crossing that the first corners missed, is a locked corner. These benches take one block at a time: the review of the latch's delay swept the comparator with the drawn array over five processes, both supply ends and both temperature ends, and found the MSB-step case of the Comparator notes at 1.98 V and -40 C. It is mended, and the row msb_step holds it at tt and fs_hot.
 
 | crossing | process, supply, temperature, passives | bootstrap Ron max, ohm (<= 500) | reset Ron, ohm (<= 400) | reset leak, nA (<= 0.5) | hold tau, ns (<= 3) | MSB settle, ns (<= 25) | latch 3 mV, ns (<= 25) | preamp gain (>= 5) | tail, uA (<= 40) | off, uA (<= 0.2) | enable settle, ns (<= 800) | headroom gain min (>= 5) | margin min, mV (>= 0) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | ss, 1.62 V, -40 C, high | 175.9 | 192.8 | 0.0006003 | 1.394 | 17.89 | 5.947 | 12.74 | 34.64 | 3.345e-05 | 608.5 | 10.27 | 228.1 |
-| sf_cold | sf, 1.62 V, -40 C, typical | 148.5 | 144.8 | 0.0006014 | 1.215 | 20.86 | 5.44 | 13.2 | 34.58 | 3.272e-05 | 602.5 | 10.47 | 184.7 |
-| ff_hot_low | ff, 1.62 V, 85 C, low | 208.7 | 215.8 | 0.01233 | 0.8744 | 11.78 | 3.824 | 7.729 | 35.32 | 0.0001261 | 598.5 | 7.069 | 156.3 |
-| fs_hot | fs, 1.62 V, 85 C, high | 252.8 | 245.5 | 0.006882 | 1.313 | 19.37 | 4.419 | 7.561 | 35.34 | 0.0001059 | 610.5 | 6.065 | 93.37 |
-| ss_cold_high | ss, 1.98 V, -40 C, high | 148.9 | 192.8 | 0.0006002 | 1.394 | 17.75 | 2.889 | 9.501 | 35.28 | 4.283e-05 | 577.3 | 8.416 | 353.1 |
-| ff_hot_slow_passives | ff, 1.98 V, 85 C, high | 177.3 | 215.8 | 0.01233 | 1.307 | 14.71 | 2.399 | 6.982 | 35.74 | 0.0001414 | 585.3 | 6.587 | 165.1 |
-| ss_cold_fast_passives | ss, 1.62 V, -40 C, low | 177.9 | 192.8 | 0.0006003 | 0.9326 | 14.56 | 5.935 | 12.74 | 34.64 | 3.345e-05 | 608.5 | 10.27 | 228.1 |
+| ss_cold | ss, 1.62 V, -40 C, high | 175.9 | 192.8 | 0.0006003 | 1.394 | 17.89 | 7.234 | 12.74 | 34.64 | 4.094e-05 | 413.7 | 10.27 | 228.1 |
+| sf_cold | sf, 1.62 V, -40 C, typical | 148.5 | 144.8 | 0.0006014 | 1.215 | 20.86 | 6.628 | 13.2 | 34.58 | 3.98e-05 | 327.4 | 10.47 | 184.7 |
+| ff_hot_low | ff, 1.62 V, 85 C, low | 208.7 | 215.8 | 0.01233 | 0.8744 | 11.78 | 4.696 | 7.729 | 35.32 | 0.002722 | 271.7 | 7.069 | 156.3 |
+| fs_hot | fs, 1.62 V, 85 C, high | 252.8 | 245.5 | 0.006882 | 1.313 | 19.37 | 5.572 | 7.561 | 35.34 | 0.004476 | 402.7 | 6.065 | 93.37 |
+| ss_cold_high | ss, 1.98 V, -40 C, high | 148.9 | 192.8 | 0.0006002 | 1.394 | 17.75 | 3.563 | 9.501 | 35.28 | 5.8e-05 | 172 | 8.416 | 353.1 |
+| ff_hot_slow_passives | ff, 1.98 V, 85 C, high | 177.3 | 215.8 | 0.01233 | 1.307 | 14.71 | 3.103 | 6.982 | 35.74 | 0.003724 | 255 | 6.587 | 165.1 |
+| ss_cold_fast_passives | ss, 1.62 V, -40 C, low | 177.9 | 192.8 | 0.0006003 | 0.9326 | 14.56 | 6.969 | 12.74 | 34.64 | 4.094e-05 | 413.7 | 10.27 | 228.1 |
 
 An earlier crossing run found the preamplifier's tail at 40.2 uA at ff, 1.98 V, 85 C with passives high; it is mended above (Comparator).
 
@@ -98,7 +98,7 @@ An earlier crossing run found the preamplifier's tail at 40.2 uA at ff, 1.98 V, 
 - **Offset bench still over the CPU budget.** With the coarse and fine ramps, 38 edges a sample, the CI run of commit ec1f194 took 213.2 CPU minutes against 200, and the offset row's 250 samples, some 20 s each, were its largest share. The bench now searches for the trip as the converter does: from the third edge, each decision moves the input 16 mV against it, halving each edge, so 11 decisions bring the input within 0.016 mV of the trip, and the input is settled, not moving, when the latch evaluates. On seed 3 it agrees with the two ramps within their 0.125 mV half step at four corners (-1.512 against -1.453 mV at tt, -1.634 against -1.581 at ss_cold, -1.233 against -1.143 at ff_hot, -1.353 against -1.289 at fs_hot; `python3 -m camber.run`), and takes 5.8 to 8.6 s of CPU a sample against 14.8 to 16.9 s. The search, like the converter, decides with the last decision of either sign behind it, so the figure holds the latch's memory as the converter sees it. The CI run of commit 7d5c2fa took 142.5 CPU minutes, and read an offset of -4.59 to +4.82 mV over the five corners.
 - **Wake bench with a bias better than the port allows (Design review, case V1).** The bench's bias rose with en, so the comparator was settled long before the first decision. The bench now steps the host's current from zero to its tolerance's low end, 8 uA, 0.8 us after en rises, at the synchroniser's worst and best phases, and 12 uA at the best phase; the clock runs high for 45 % of its period at the worst phase and 55 % at the best. Each run ends after the first frame: a wrong first code already puts the first correct conversion a frame later, past the row's 2 us, and the bench then reports that frame's done time. On the comparator of commit 109d53e it reads 2.6879 us at ss_cold, with first codes 512, 640 and 767 for inputs at codes 57, 512 and 966 at the worst phase (`signoff sim`, wake).
 - **Stress bench of the front end alone (Design review, case V2).** The stress bench took the front end out of the converter with phases from ideal timing, and measured neither the comparator nor a wake. It now runs the whole converter with the controller, through a wake and two frames, -1.25 V in the first and +1.25 V in the second, at the bias's high end (12 uA) both with en and 0.8 us late, and takes |Vgs|, |Vgd| and |Vds| of every transistor of the bootstraps, hold_sw, top_reset, the 18 drivers, the preamplifier and the latch, 289 in all. On the cells of commit 109d53e it read 149 of 289 over 1.98 V at ff_hot: latch 2.649 V (55 of 60, worst the ramp sources), preamplifier 2.203 V (28 of 75, worst the tail units), bootstrap 2.053 V, drivers 2.025 V, top_reset 2.022 V, hold_sw 2.019 V, and x's lowest -0.116 V (`signoff sim`, stress, ff_hot).
-- **Sign-off near its CPU budget again.** Clean-clone CI runs read 155.9 and 192.8 CPU minutes against 200, before the wake bench went to nine runs a corner. One corner of every bench, multiplied by its rows' corners, combinations, samples and faults, came to 147 CPU minutes of benches on this machine (`signoff sim`, user plus sys): the whole-converter runs 107 of them, wake alone 42 (half of it the rerun of fault abort_flag_kept_from_idle at five corners), the offset row's 250 samples 21, the track bench 3.3. A converter run took about 4 Newton iterations a timepoint with ngspice's default Sparse solver, and the track bench stepped at most 0.1 ns, its print step, as no maximum was given. The converter, abort, power and model block runs now use KLU, the abort bench a 2 ns maximum step (its figures unchanged at tt and ss_cold), the track bench KLU and a 2 ns step (98.7 to 16.7 s at ss_hot, both residuals within 3e-7 LSB of the 0.1 ns ones), and the offset bench searches 9 steps from 4 mV around the preamplifier's own offset instead of 11 from 16 mV around zero, to the same 0.016 mV (within 0.03 mV a sample over 10 samples at tt and ff_hot, 5.1 to 4.5 s a sample). KLU alone moved the powerdown current at ff_hot by -0.8 %, so that bench keeps the Sparse solver.
+- **Sign-off near its CPU budget again.** Clean-clone CI runs read 155.9 and 192.8 CPU minutes against 200, before the wake bench went to nine runs a corner. One corner of every bench, multiplied by its rows' corners, combinations, samples and faults, came to 147 CPU minutes of benches on this machine (`signoff sim`, user plus sys): the whole-converter runs 107 of them, wake alone 42 (half of it the rerun of fault abort_flag_kept_from_idle at five corners), the offset row's 250 samples 21, the track bench 3.3. A converter run took about 4 Newton iterations a timepoint with ngspice's default Sparse solver, and the track bench stepped at most 0.1 ns, its print step, as no maximum was given. The converter, abort, power and model block runs now use KLU, the abort bench a 2 ns maximum step (its figures unchanged at tt and ss_cold), the track bench KLU and a 2 ns step (98.7 to 16.7 s at ss_hot, both residuals within 3e-7 LSB of the 0.1 ns ones), and the offset bench searches 9 steps from 4 mV around the preamplifier's own offset instead of 11 from 16 mV around zero, to the same 0.016 mV (within 0.03 mV a sample over 10 samples at tt and ff_hot, 5.1 to 4.5 s a sample). KLU alone moved the powerdown current at ff_hot by -0.8 %, so that bench keeps the Sparse solver. The planted abort slip reran the wake row at five corners, 45 converter runs; the abort bench now reads its first code where the wake frame must have loaded it, so the slip moves abort_next to 346 LSB in one run at tt (signoff sim on a patched copy), where it had voided the run. The CI run of commit 8cbaff1 on a clean clone took 137.6 CPU minutes, with the stress bench's whole converter, the start-up row and msb_step_hot's two bias ends added.
 - **A longer step flipped marginal decisions.** A 2 ns maximum step in the converter runs cut their iterations by a quarter and kept every code at tt, but at fs_hot the msb_step_hot bench read 966 for +1.1 V at 12 uA, where 0.25, 0.5, 1 and 1.5 ns steps read 965, and at 8 uA a 1 ns step read 57 and 966 at the two full-scale ends where 0.25 and 0.5 ns steps read 58 and 965, which took that combination's error from 0.515 to 0.0735 LSB (converter runs of that bench's deck, and signoff sim). The full-scale ends sit within a tenth of a code of a transition there, so the converter benches keep their 0.5 ns step.
 - **Wake codes that follow round-off.** Before the host's bias settles, the first frame's decisions are taken by a comparator whose bias network is still leaving its floating state, so its codes follow the solver's round-off: at tt, best phase, 12 uA, -1.1 V, the first code read 57 with Sparse at 0.25, 0.5 and 2 ns steps and with KLU at 1 ns, 768 with KLU at 0.5 ns and 256 with KLU at 2 ns (converter runs of the wake bench's deck). The row's figure, the latest first correct conversion, stays where the late bias puts it (2.6877 us at tt, 2.6879 us at ss_cold, with Sparse at 0.5 ns and with KLU at 2 ns), but a single input whose first frame comes out right by chance can change. With the preamplifier's start-up the bias network no longer floats at the first decision, and every first code is exact (wake bench, five corners).
 - **Wake phase check too loose.** The wake bench first required busy to lag en by 1.5 clocks, which the best phase also passes. busy rises three falling edges after en at the worst phase, so the check now asks for 2.5 clocks (wake bench, tt, 187 ns).
