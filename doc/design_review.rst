@@ -425,9 +425,8 @@ construction, with no figure to judge).
      - row wake at five corners (three inputs under each of the three
        conditions); row startup_settle at five corners (the loop with no
        bias at all)
-     - wake 1.6879 us at ss_cold, every first code exact (signoff sim
-       before CI); start-up settled within 598 ns (ss_hot, startup
-       bench)
+     - wake 1.6879 us at ss_cold (1.6877 us at tt), startup_settle
+       596.5 ns at ss_hot (CI run of commit 8cbaff1)
      - met
    * - V2
      - At ff_hot with +1.25 V in, 86 of the comparator's 135 devices passed
@@ -448,8 +447,8 @@ construction, with no figure to judge).
        controller's lines at their edges, at most 75 mV, in 139 devices.
      - rows stress_vmax, stress_front_vmax, stress_comparator_vmax and
        stress_xmin at ff_hot
-     - 2.0553 V (latch, XMrampoff); comparator 73 of 146 devices over,
-       front end 66 of 154 (signoff sim before CI)
+     - 2.053 V, front end (bootstrap's cascode); comparator 2.0482 V;
+       140 of 302 devices over (CI run of commit 8cbaff1)
      - open
    * - V3
      - With 12 uA the equalizer opened 16.1 ns after the fall at fs_hot
@@ -463,8 +462,8 @@ construction, with no figure to judge).
        to 22.8 ns (ss_cold, 8 uA) after the fall.
      - row msb_step_hot at ss_hot and fs_hot, ibias_scale 0.8 and 1.2;
        row wake
-     - 0.515 LSB at fs_hot, both ends; 0.0735 LSB at ss_hot, 8 uA, clock
-       high 55 % (signoff sim before CI)
+     - 0.515 LSB at fs_hot (8 uA), 0.0735 LSB at ss_hot, clock high 55 %
+       (CI run of commit 8cbaff1)
      - met
    * - V5
      - After a failed make core (PDK_ROOT empty) the block benches
@@ -479,7 +478,7 @@ construction, with no figure to judge).
        crossings and make review build the core first.
      - pytest cases of tests/test_tools.py (missing array, missing tool,
        unset and wrong PDK_ROOT, one line and exit 2)
-     - 8 cases pass
+     - 8 cases pass (CI run of commit 8cbaff1)
      - met
    * - V8
      - The clean-clone run read 192.8 CPU minutes against 200, with more
@@ -492,7 +491,8 @@ construction, with no figure to judge).
        corners. Each setting was compared before and after on the benches
        it touches (design notes, Benches).
      - the CI run's CPU time, and the README's table of CPU a bench
-     - (CI run)
+     - 137.6 CPU minutes, 20.2 minutes on 8 cores (CI run of commit
+       8cbaff1 on a clean clone)
      - met
    * - P1
      - As aon rises at ff_hot, the enable inverter's output enb is kicked
@@ -514,7 +514,7 @@ construction, with no figure to judge).
      - The notes give the reviewer's figures; a row holds the settling
        under the bias's arrival limit.
      - row startup_settle at five corners
-     - 598 ns at ss_hot (startup bench)
+     - 596.5 ns at ss_hot (CI run of commit 8cbaff1)
      - met
    * - P3
      - A host that keeps its bias on through sleep: when aon falls, ibias is
@@ -523,11 +523,14 @@ construction, with no figure to judge).
        whole sleep (older than the start-up).
      - medium
      - Two long NMOS switches on enb hold the outputs at vss while en is
-       low; the stress bench sleeps with the bias kept on.
+       low; the stress bench sleeps with the bias kept on. The outputs
+       still dip to -0.067 V for some 10 ns as aon falls, as the switches
+       turn on with the sources' gates falling.
      - row stress_comparator_vmax (run with the bias kept through the
        sleep)
-     - as V2
-     - met
+     - -0.067 V at aon's fall, vss after it (a converter run at ff_hot,
+       12 uA kept, en low from 2.23 us); the row as V2
+     - open
    * - K1
      - At the first low half after wake at ff_hot the ramp floats while
        the ramp sources are still nearly off, and bias_p's fall pulls it

@@ -42,7 +42,7 @@ We keep here each failure we met while building the converter, with its cause an
 - **Preamplifier outputs under vss at wake.** When ibias rose before the tail ran, the sources' channel charge pulled the outputs to -68 mV (converter run, ff_hot, before the start-up), which puts the latch's input pair over 1.98 V. The limiter now pulls the reference at 11 uA at ff_hot, and with the tail follower the pair lifts the outputs before the sources turn on: they stay above +6.4 mV (converter run, ff_hot).
 - **The reference kicked over vdd at wake.** A long lvt pull-down took channel charge from the reference as it turned on and lifted it 2.5 mV over vdd (the deck, ff_hot); the sinks turning on lifted it 42 mV before the start-up (converter run, ff_hot). The pull-down is a minimum switch over the long limiter, and the reference peaks 0.6 mV over vdd (converter run, ff_hot).
 - **en's undershoot reaches the enable devices (open).** aon dips to -21.8 mV at en's rise at ff_hot, before and after the start-up, which puts XMoffp, XMenp and XMenn at 2.002 V (converter run, +1.25 V in, wake and two frames). The dip comes from the controller's output buffer on aon; no device with its gate on en can avoid it. The enable inverter's output enb is kicked 54 mV over vdd through the inverter's own overlap as aon rises, which puts XMoffn, XMstartsw and XMstartoff at 2.03 to 2.04 V, and startn then dips 14 mV under vss (the start-up's review, case P1, at a 0.01 ns step); the stress bench reads the preamplifier's worst at 2.041 V (ff_hot), against 2.203 V before the start-up.
-- **Preamplifier outputs under vss in sleep (the start-up's review, case P3).** A host may keep its bias on through sleep. When aon falls, XMoffn pulls ibias down in some 30 ns, and the sources' gates took the outputs to -0.233 V with them, where they stayed under -20 mV through the sleep (a converter run at ff_hot, 12 uA held on; the cell before the start-up read -0.230 V). Two long NMOS switches on enb now hold the outputs at vss while en is low, and the stress bench sleeps and wakes again with the bias kept on.
+- **Preamplifier outputs under vss in sleep (the start-up's review, case P3).** A host may keep its bias on through sleep. When aon falls, XMoffn pulls ibias down in some 30 ns, and the sources' gates took the outputs to -0.233 V with them, where they stayed under -20 mV through the sleep (a converter run at ff_hot, 12 uA held on; the cell before the start-up read -0.230 V). Two long NMOS switches on enb now hold the outputs at vss while en is low: the outputs dip to -0.067 V for some 10 ns as aon falls and sit at vss after it (a converter run at ff_hot, 12 uA kept, en low from 2.23 us), and the stress bench sleeps and wakes again with the bias kept on.
 
 - **Comparator devices over 1.98 V at ff_hot (design review, V2; open after three attempts).** On the whole-converter stress bench the comparator read 2.649 V before this work (latch 55 of 60 devices over, preamplifier 28 of 75).
   1. The preamplifier's start-up holds its tail up until the host's bias comes, so the tail no longer passes vss at wake (-0.185 V before, +0.129 V after), and the reference peaks at 1.981 V (2.022 V before).
