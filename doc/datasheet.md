@@ -1,6 +1,6 @@
 # camber-sar datasheet
 
-Written by `make datasheet` (camber/datasheet.py) from the figures of the CI run of commit 109d53e on a clean clone (2026-12-25). Each figure says whether it comes from the model, the schematic or the extracted layout.
+Written by `make datasheet` (camber/datasheet.py) from the figures of the CI run of commit 8cbaff1 on a clean clone (2026-12-25). Each figure says whether it comes from the model, the schematic or the extracted layout.
 
 camber-sar is a 10-bit, 1 MS/s fully differential SAR ADC hard IP on SKY130 for the housekeeping channel of a power-management chip. It converts rail, current-sense and die-temperature voltages in short bursts and sleeps between them. Its capacitor array uses switchback switching: the MSB's bottom plates are precharged to Vrefp while tracking, the first decision switches nothing, and each later decision switches one capacitor on one side, so the comparator's common mode falls once and climbs back. A synchronous controller runs each conversion in 16 cycles of a 16 MHz clock.
 
@@ -10,8 +10,8 @@ camber-sar is a 10-bit, 1 MS/s fully differential SAR ADC hard IP on SKY130 for 
 |---|---|---|
 | vinp, vinn | analog in | input, +-1.2 V differential at 0.6 V common mode, through the source's 50 ohm |
 | vrefp | analog in | reference, 1.2 V; Vrefn is vss |
-| ibias | analog in | 10 uA into the cell, settled within 0.8 us of en rising and on while en or busy is high |
-| clk | digital in | 16 MHz, 16 cycles a conversion |
+| ibias | analog in | 10 uA +-20 % into the cell, settled at most 0.8 us after en rises and on while en or busy is high |
+| clk | digital in | 16 MHz, high for 45 to 55 % of the period, 16 cycles a conversion |
 | rst_n | digital in | asynchronous reset, low active |
 | en | digital in | enable, synchronised inside; a frame in flight finishes; must be driven, as the analog blocks' enable is en or busy |
 | code[9:0] | digital out | result, offset binary, held until the next done |
@@ -26,7 +26,9 @@ camber-sar is a 10-bit, 1 MS/s fully differential SAR ADC hard IP on SKY130 for 
 | supply vdd | 1.62 | 1.8 | 1.98 | V |
 | temperature | -40 | 27 | 85 | C |
 | reference vrefp |  | 1.2 |  | V |
-| bias current |  | 10 |  | uA |
+| bias current | 8 | 10 | 12 | uA |
+| bias settled after en rises |  |  | 0.8 | us |
+| clock high, share of the period | 45 | 50 | 55 | % |
 | clock |  | 16 |  | MHz |
 | conversion rate |  | 1 |  | MS/s |
 | input range, differential | -1.2 |  | 1.2 | V |
@@ -36,7 +38,7 @@ The corners judged are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V,
 
 ## Results
 
-The specification's rows, as signoff judged them in the CI run of commit 109d53e on a clean clone (2026-12-25). Worst is over every corner the row names; "extracted core" means the capacitor array is the C-only extraction of its layout and the other blocks are transistor schematics with estimated wire loads.
+The specification's rows, as signoff judged them in the CI run of commit 8cbaff1 on a clean clone (2026-12-25). Worst is over every corner the row names; "extracted core" means the capacitor array is the C-only extraction of its layout and the other blocks are transistor schematics with estimated wire loads.
 
 | row | limit | worst | unit | where | from | status |
 |---|---|---|---|---|---|---|
@@ -44,26 +46,26 @@ The specification's rows, as signoff judged them in the CI run of commit 109d53e
 | static | at most 1 | 0.3837 | LSB | tt | transistors, extracted core | met |
 | wake | at most 2 | 1.688 | us | ss_cold | transistors, extracted core | met |
 | reference | at most 1 | 0 | LSB | ss_hot | transistors, extracted core | met |
-| power | at most 300 | 128.8 | uW | tt | transistors, extracted core | met |
-| noise | at most 0.6 | 0.1751 | mV | ss_hot | transistors, schematic (.noise estimate) | met |
-| offset | -12 to 12 | -5.549 | mV | fs_hot, 3sigma of 50 samples | transistors, schematic | met |
-| sndr | at least 55 | 59.83 | dB | ff_hot | model | met |
+| power | at most 300 | 131.3 | uW | tt | transistors, extracted core | met |
+| noise | at most 0.6 | 0.1684 | mV | ss_hot | transistors, schematic (.noise estimate) | met |
+| offset | -12 to 12 | 5.52 | mV | ss_hot, 3sigma of 50 samples | transistors, schematic | met |
+| sndr | at least 55 | 59.92 | dB | ff_hot | model | met |
 | agree | at most 1 | 1 | LSB | fs_hot | model against transistors, extracted core | met |
 | logic | at most 0 | 0 |  | tt | RTL (cocotb and Icarus) | met |
 | setup | at least 0 | 1.797 | ns | tt | routed controller (OpenROAD) | met |
 | hold | at least 0 | 0.1358 | ns | tt | routed controller (OpenROAD) | met |
 | drc | at most 0 | 0 |  | tt | routed controller (OpenROAD) | met |
 | inl | at most 1 | 0.427 | LSB | ss_cold | model | met (stretch) |
-| powerdown | at most 2 | 0.5629 | uA | ff_hot | transistors, extracted core | met (stretch) |
+| powerdown | at most 2 | 0.5256 | uA | ff_hot | transistors, extracted core | met (stretch) |
 | logic_power | measured | 96.48 | uW | tt | routed controller (OpenROAD) | measured (stretch) |
 
 ## Power
 
 | part | uW | from |
 |---|---|---|
-| analog supply (preamplifier and its bias, latch, bootstrapped switches) | 112.2 | power bench, tt, extracted core |
+| analog supply (preamplifier and its bias, latch, bootstrapped switches) | 114.7 | power bench, tt, extracted core |
 | reference (precharge, the drivers' switching, hold switch) | 16.6 | power bench, tt, extracted core |
-| analog total (the specification's 300 uW row) | 128.8 | power bench, tt, extracted core |
+| analog total (the specification's 300 uW row) | 131.3 | power bench, tt, extracted core |
 | controller at 16 MHz | 96.5 | flow bench, routed controller |
 
 ## Area
@@ -78,17 +80,17 @@ The specification's rows, as signoff judged them in the CI run of commit 109d53e
 
 ![transfer](transfer.png)
 
-Error of the six static inputs after the offset and gain fit, at each corner, transistors with the extracted core (CI run of commit 109d53e on a clean clone (2026-12-25)).
+Error of the six static inputs after the offset and gain fit, at each corner, transistors with the extracted core (CI run of commit 8cbaff1 on a clean clone (2026-12-25)).
 
 | corner | SNDR (dB) | SFDR (dB) | ENOB | INL (LSB) | DNL (LSB) |
 |---|---|---|---|---|---|
-| tt | 60.32 | 82.55 | 9.73 | 0.18 | 0.13 |
-| ss_hot | 60.39 | 82.18 | 9.74 | 0.18 | 0.12 |
-| ss_cold | 60.43 | 81.92 | 9.75 | 0.43 | 0.38 |
-| ff_hot | 59.83 | 81.66 | 9.65 | 0.18 | 0.15 |
-| fs_hot | 59.96 | 82.72 | 9.67 | 0.20 | 0.15 |
+| tt | 60.41 | 82.57 | 9.74 | 0.17 | 0.13 |
+| ss_hot | 60.46 | 81.86 | 9.75 | 0.17 | 0.13 |
+| ss_cold | 60.45 | 81.88 | 9.75 | 0.43 | 0.38 |
+| ff_hot | 59.92 | 81.38 | 9.66 | 0.18 | 0.15 |
+| fs_hot | 60.12 | 82.90 | 9.69 | 0.19 | 0.13 |
 
-Model, fitted at each corner from block runs inside the model bench (CI run of commit 109d53e on a clean clone (2026-12-25)).
+Model, fitted at each corner from block runs inside the model bench (CI run of commit 8cbaff1 on a clean clone (2026-12-25)).
 
 ![spectrum](spectrum.png)
 
@@ -123,18 +125,18 @@ The switching sequence is that of the published 90 nm, 1.0 V converter ("Low Pow
 | rate | 30 MS/s | 1 MS/s |
 | capacitors | metal-oxide-metal, Csp 400 fF, unit 5 fF | MIM, Cs 496 units of 2 x 2 um |
 | controller | asynchronous | synchronous, 16 cycles at 16 MHz |
-| SNDR | 56.89 dB at 0.5 MHz (measured) | 59.83 dB at 489.9 kHz, worst corner (model) |
-| power | 0.98 mW | 128.8 uW analog and reference at tt, 96.5 uW controller |
+| SNDR | 56.89 dB at 0.5 MHz (measured) | 59.92 dB at 489.9 kHz, worst corner (model) |
+| power | 0.98 mW | 131.3 uW analog and reference at tt, 96.5 uW controller |
 
 The published figures are those of its specification summary (section 4, Table I).
 
-No block has a feedback amplifier or a self-biased circuit: the preamplifier is open loop and runs on the host's bias current, and the latch is dynamic. From wake until the host's current comes, the preamplifier's start-up holds ibias a little under its operating point through a local loop, which rings down within 0.5 us of en at the corners tried, and lets go once the host's current lifts ibias; the wake row covers it.
+No block has a feedback amplifier: the preamplifier is open loop and runs on the host's bias current, and the latch is dynamic. From wake until the host's current comes, the preamplifier's start-up holds ibias a little under its operating point through a local loop, and lets go once the host's current lifts ibias. With no bias at all the loop settles within 5 mV in under 0.8 us of en at the five corners (row startup_settle), and the wake row covers its hand-over.
 
 ## Open items
 
 Rows and parts that stand in the pending list of the sign-off, each with its reason:
 
-- `camber-sar:spec:stress_vmax`: 2.023 V at ff_hot against 1.98 V, open after three recorded attempts (design notes, Sampling switches and drivers): the bootstrap's feed pair, gate at vdd over the boost capacitor's bottom plate, and the overshoot of the vdd-level control lines on the level-down inverters' inputs (design review, case L1)
+- `camber-sar:spec:stress_vmax`: 2.053 V at ff_hot against 1.98 V (whole converter, 140 of 302 devices of the analog blocks over 1.98 V): the front end and the comparator below stand open, each after three or more recorded attempts (design notes, Sampling switches and drivers, and Comparator)
+- `camber-sar:spec:stress_front_vmax`: 2.053 V at ff_hot, 66 of 154 front-end devices over 1.98 V: the bootstrap's gate-discharge cascode 2.053 V and its feed pair 2.030 to 2.038 V (26 of 34), and the level-down inverters of the 18 drivers (up to 2.025 V), top_reset (2.025 V) and hold_sw (2.019 V), whose inputs are the controller's lines overshooting the rails by 39 to 44 mV at their edges; open after four recorded attempts (design notes, Sampling switches and drivers)
+- `camber-sar:spec:stress_comparator_vmax`: 2.048 V at ff_hot, 74 of 148 comparator devices over 1.98 V, each by the overshoot of a logic node at its edges (at most 68 mV): the latch's clock gate and buffers, ramp, set, sense and decision nodes and its en inverter (54 of 61, worst XMenbarn 2.048 V) and the preamplifier's enable inverter and the start-up's switches on enb (20 of 87, worst 2.019 V), with aon itself 22 mV under vss at en's rise; open after three recorded attempts (design notes, Comparator)
 - `logic:reset-undriven-en`: three reset cases stay in as listed misses (tests/logic/misses.txt): with en undriven, aon, which is en or busy, is unknown after reset; the host must drive en, and the logic bench prints them as listed_misses = 3 beside failures
-- `review:G2`: the release delay goes as the inverse of the host's bias: under about 60 % of 10 uA it reaches the next rise at ss_cold and the latch decides on a shorted input; a bias ramping over 1 us leaves one cycle to spare before the first decision (design review, case G2)
-- `review:G5`: logic nodes of the latch overshoot the supply at their edges at ff_hot, up to 2.137 V (the output NOR's series nodes), with no device-by-device check (design review, case G5)
