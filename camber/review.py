@@ -11,19 +11,26 @@ from .corners import ROOT
 
 CONFIG = "signoff/camber-sar.toml"
 
-# finding, bench, corners
+FIVE = ("tt", "ss_hot", "ss_cold", "ff_hot", "fs_hot")
+
+# finding, bench, corners, and the settings a row's at gives it
 GUARDS = [
-    ("R1", "headroom", ("tt", "ss_hot", "ss_cold", "ff_hot", "fs_hot")),
-    ("R3", "track", ("ss_hot", "ss_cold")),
-    ("R4", "offset", ("tt", "ss_hot", "ss_cold", "ff_hot", "fs_hot")),
-    ("R5", "abort", ("tt",)),
-    ("R7", "stress", ("ff_hot",)),
+    ("R1", "headroom", FIVE, ()),
+    ("R3", "track", ("ss_hot", "ss_cold"), ()),
+    ("R4", "offset", FIVE, ()),
+    ("R5", "abort", ("tt",), ()),
+    ("R7/V2", "stress", ("ff_hot",), ()),
+    ("V1", "wake", FIVE, ()),
+    ("V1", "startup", FIVE, ()),
+    ("V3", "msb_step_hot", ("ss_hot", "fs_hot"), ("ibias_scale=0.8", "ibias_scale=1.2")),
 ]
 
 
-def run_one(finding, bench, corner):
-    out = ROOT / "build" / "run" / "review" / f"{finding}-{bench}-{corner}"
-    proc = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out)],
+def run_one(finding, bench, corner, setting=None):
+    name = f"{finding.replace('/', '-')}-{bench}-{corner}" + (f"-{setting.replace('=', '')}" if setting else "")
+    out = ROOT / "build" / "run" / "review" / name
+    extra = ["--at", setting] if setting else []
+    proc = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out)] + extra,
                           cwd=ROOT, capture_output=True, text=True)
     lines = [l for l in proc.stdout.splitlines() if l.startswith(f"{bench} {corner}") or l.startswith("row ")]
     if proc.returncode != 0 or not lines:
@@ -32,11 +39,11 @@ def run_one(finding, bench, corner):
 
 
 def main():
-    jobs = [(f, b, c) for f, b, corners in GUARDS for c in corners]
+    jobs = [(f, b, c, s) for f, b, corners, settings in GUARDS for c in corners for s in (settings or (None,))]
     failed = 0
     with ThreadPoolExecutor(int(os.environ.get("CAMBER_JOBS", "4"))) as pool:
         results = [(job, pool.submit(run_one, *job)) for job in jobs]
-        for (finding, bench, corner), future in results:
+        for (finding, bench, corner, _), future in results:
             try:
                 lines = future.result()
             except RuntimeError as e:
