@@ -6,7 +6,7 @@ comparator offset: trip point of preamplifier and latch for one mismatch sample
 * ff_hot: a lone latch's trip then moved with its last decision by up to 110 mV. With these options a
 * 1 ns step agrees with a 0.05 ns one within 0.05 mV.
 .option trtol=1 reltol=1e-4
-* KLU solver: less CPU a sample, same trip (doc/design-notes.md)
+* KLU solver: less CPU a sample, same trip (design notes, Benches)
 .option klu
 
 * SUPPLIES, BIAS, CLOCK

@@ -105,7 +105,7 @@ Vholdb_reference holdb_reference 0 pwl(0 0 20n 0 21n {vdd} 1332.5n {vdd} 1333.5n
 Xmain inp_source inn_source on_source rst_source holdb_source p8_source static_low static_high n7_source vdd vrefp xp xn sp sn front_end
 Xreference inp_settled inn_settled on_reference rst_reference holdb_reference static_low static_low static_high static_high vdd vrefp xp_reference xn_reference sp_reference sn_reference front_end
 
-* KLU and a 2 ns maximum step: both residuals as with 0.1 ns steps within 1e-4 LSB (doc/design-notes.md)
+* KLU and a 2 ns maximum step: both residuals as with 0.1 ns steps within 1e-4 LSB (design notes, Benches)
 .option reltol=1e-4 klu
 .control
 save v(xp) v(xn) v(xp_reference) v(xn_reference) v(sp) v(sn) v(vrefp) v(inp_settled) v(inn_settled)
