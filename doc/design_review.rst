@@ -6,7 +6,7 @@ two reviews of the architecture before any circuit existed (R1 to R7 in the
 camber-sar design review of the plan; S1 and S2 from a second reading of the
 architecture here), the review of the first circuits (F1 to F8, same document,
 section Review of the first circuits), and the reviews that each change of a block's topology gets from a
-fresh reader before it is kept (L1, L2 for the level-down gate drives, E1 to
+review of its own before it is kept (L1, L2 for the level-down gate drives, E1 to
 E6 for the comparator's equalizer, D1 to D5 for its clock delay, G1 to G5 for the release delay that replaced it,
 P1 to P3 for the preamplifier's start-up, K1 to K4 for the latch's changes against device stress), and the
 review of the complete converter (V1 to V10 in the camber-sar design review of the plan, section Review of the
@@ -202,7 +202,7 @@ construction, with no figure to judge).
    * - L1
      - The vdd-level control lines overshoot the rail by Miller kick into the
        thin-oxide gates of the new level-down inverters: 2.034 to 2.052 V
-       with 15 to 30 fF routes (reviewer's bench, ff_hot).
+       with 15 to 30 fF routes (the review's bench, ff_hot).
      - high
      - Suggested: a thick-oxide input stage. Not adopted; the overshoot is
        part of R7's open figure.
@@ -222,12 +222,12 @@ construction, with no figure to judge).
      - With the equalizer opening at the clock's fall, a small input after
        the MSB step kept the last decision's sign: from x = +300 mV to
        about -0.45 mV, the sign flipped only at -0.218 mV (ss_hot) and
-       -0.296 mV (fs_hot) on x, up to 0.25 LSB (reviewer's bench); the
+       -0.296 mV (fs_hot) on x, up to 0.25 LSB (the review's bench); the
        convert row read 0.868 LSB at tt (signoff sim, convert).
      - medium
      - The latch's clock is delayed 6.5 to 14.5 ns after its gate, so the
        equalizer opens after the array has settled; on the delayed latch
-       the same case flips at +0.005 to +0.026 mV (reviewer's bench, five
+       the same case flips at +0.005 to +0.026 mV (the review's bench, five
        corners and sf, 1.62 V, -40 C).
      - row convert at tt (inputs beside the quarter- and eighth-scale
        carries, which follow the MSB step); row static at five corners
@@ -268,7 +268,7 @@ construction, with no figure to judge).
      - as R4
      - kept
    * - E6
-     - The delay's comment gave 7 to 16 ns; the reviewer's bench reads
+     - The delay's comment gave 7 to 16 ns; the review's bench reads
        6.45 ns (ff_hot) to 14.5 ns (ss_hot) for evaluation and 7.8 to
        14.3 ns for reset.
      - low
@@ -281,7 +281,7 @@ construction, with no figure to judge).
        at 1.98 V and -40 C, so the next decision reads part of the last
        one: its threshold at x moves by -4.14 to -4.38 mV at fs, 1.98 V,
        -40 C (3.6 LSB), -2.2 mV at tt, 1.98 V, -40 C and -1.1 mV at ff,
-       1.98 V, -40 C, against -0.41 to -0.46 mV at tt, 1.8 V (reviewer's
+       1.98 V, -40 C, against -0.41 to -0.46 mV at tt, 1.8 V (the review's
        bench of the extracted array, its drivers and the comparator). The
        delay halves from 1.62 to 1.98 V, while the drivers, whose gates
        swing to vrefp, settle the array no faster.
@@ -296,7 +296,7 @@ construction, with no figure to judge).
        ends and the codes 1.5 LSB inside the quarter-scale carries
        (1.64 LSB on the old latch)
      - msb_step 0.0733 LSB at tt and fs_hot, 1.98 V, -40 C; threshold move
-       at x +0.003 to +0.023 mV at fs, 1.98 V, -40 C (reviewer's bench)
+       at x +0.003 to +0.023 mV at fs, 1.98 V, -40 C (the review's bench)
      - met
    * - D2
      - The clock's rise to a valid cmp at the controller's receiver takes
@@ -307,7 +307,7 @@ construction, with no figure to judge).
        cmp's arrival, 24 ns after the rise, as an input delay.
      - latch bench (``make crossings``); rows setup and hold
      - 8.93 ns from the rise to a valid cmp for 0.1 mV at ss_cold, 22.3 ns
-       before the fall (reviewer's bench)
+       before the fall (the review's bench)
      - met
    * - D3
      - The delay's long devices couple the clock gate's edges onto the slow
@@ -321,7 +321,7 @@ construction, with no figure to judge).
        at its edges (held_b 2.017 V), as the latch's older logic does
        (its output NOR 2.076 V), which case G5 keeps open.
      - no row: the stress row measures the switches and drivers
-     - node ranges of the reviewer's bench at ff_hot
+     - node ranges of the review's bench at ff_hot
      - met
    * - D4
      - The latch's reset pulls the preamplifier's output common mode down
@@ -511,7 +511,7 @@ construction, with no figure to judge).
        swings 29 to 39 mV peak to peak 0.6 to 0.8 us after en; the notes
        claimed 0.5 us. The loop is stable (under 1 mV by 1.5 us).
      - low
-     - The notes give the reviewer's figures; a row holds the settling
+     - The notes give the review's figures; a row holds the settling
        under the bias's arrival limit.
      - row startup_settle at five corners
      - 596.5 ns at ss_hot (CI run of commit 8cbaff1)
