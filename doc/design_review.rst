@@ -540,7 +540,9 @@ construction, with no figure to judge).
      - The bleed's switch (K2) now takes bias_p down from vdd at wake, so
        bias_p falls before the first fall.
      - row stress_comparator_vmax at ff_hot
-     - as V2
+     - ramp -20 mV at the first low half (a converter run at ff_hot,
+       12 uA with en, +0.3 V in); the ramp sources 2.021 V (stress
+       bench, signoff sim)
      - open
    * - K2
      - The bleed's NMOS switch, gate on en, passed nothing above 1.3 to
@@ -548,8 +550,9 @@ construction, with no figure to judge).
      - medium
      - The switch is a PMOS on en's complement.
      - row stress_comparator_vmax at ff_hot
-     - as V2
-     - open
+     - bias_p at most 1.980 V, 1.56 V 40 ns after aon rises (the same
+       converter run)
+     - met
    * - K3
      - The notes' 8.5 ns between the release and the next rise at ss_cold
        with 8 uA holds at a 50 % clock; at the port's 55 % it is 4.9 to

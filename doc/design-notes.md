@@ -48,7 +48,7 @@ We keep here each failure we met while building the converter, with its cause an
   1. The preamplifier's start-up holds its tail up until the host's bias comes, so the tail no longer passes vss at wake (-0.185 V before, +0.129 V after), and the reference peaks at 1.981 V (2.022 V before).
   2. The latch's ramp sources drive the ramp directly, its tail carries a MIM capacitor, a bleed holds the mirror's gate at wake, and the output latch lost its series stacks. The latch's worst fell from 2.649 to 2.048 V (the designer's probe of every latch node, ff_hot).
   3. A stiffer clock inverter and weaker sense pull-ups in the latch moved the overshoot to hold (2.048 V) and sense_rb (2.041 V) and were not kept.
-  The latch's review then found the ramp still pulled to -75 mV at the first low half after wake, and the mirror's gate at 2.04 V until the first fall, because the bleed's NMOS switch passed nothing above 1.3 to 1.5 V (Design review, cases K1 and K2). The switch is now a PMOS on en's complement, and the ramp sources read 2.021 V (2.055 V before). The stress bench now reads 2.048 V for the comparator at ff_hot, 74 of 148 devices over (`signoff sim`, stress). What remains is the overshoot of logic nodes at their edges, at most 75 mV, in the latch's clock gate, ramp, held, set and decision nodes and in the preamplifier's enable inverter; aon itself, the controller's line, dips 22 mV under vss at en's rise. Holding every one under 1.98 V needs each gate's edge rate set against the node it couples into, gate by gate, and the controller's lines entering the blocks without their overshoot. The devices stand in `signoff/pending` with their figures.
+  The latch's review then found the ramp still pulled to -75 mV at the first low half after wake, and the mirror's gate at 2.04 V until the first fall, because the bleed's NMOS switch passed nothing above 1.3 to 1.5 V (Design review, cases K1 and K2). The switch is now a PMOS on en's complement: bias_p peaks at 1.980 V and is at 1.56 V 40 ns after aon rises, the ramp dips to -20 mV at the first low half, and the release comes 12.4 to 12.8 ns after each fall with 31 ns to the next rise (a converter run at ff_hot, 12 uA with en, +0.3 V in, code 635 against 636); the ramp sources read 2.021 V (2.055 V before; stress bench). The stress bench now reads 2.048 V for the comparator at ff_hot, 74 of 148 devices over (`signoff sim`, stress). What remains is the overshoot of logic nodes at their edges, at most 75 mV, in the latch's clock gate, ramp, held, set and decision nodes and in the preamplifier's enable inverter; aon itself, the controller's line, dips 22 mV under vss at en's rise. Holding every one under 1.98 V needs each gate's edge rate set against the node it couples into, gate by gate, and the controller's lines entering the blocks without their overshoot. The devices stand in `signoff/pending` with their figures.
 
 ## Sampling switches and drivers
 
