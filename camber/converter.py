@@ -14,6 +14,7 @@ CLOCK_NS = 62.5
 CLOCK_FALL_NS = 41.75  # the bench clock's first fall through mid-supply, where the controller samples en
 EN_RISE_NS = 200.0
 CODE_BITS = [f"code{i}" for i in range(9, -1, -1)]
+WAKE_CYCLES = 11  # the controller's extra tracking cycles in the first frame after en (rtl/sar_ctrl.sv)
 
 
 # The host's bias as the bench gives it: 10 uA times scale, arriving bias_ns after en's rise as a ramp from
@@ -59,7 +60,9 @@ def front(corner):
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if head and netlist:
         return f".include {head}\n.include {netlist}\n"
-    return header(corner) + cells_text()
+    # by hand, SIGNOFF_SEED draws the mismatch sample that sign-off's sample of that number draws
+    seed = int(os.environ.get("SIGNOFF_SEED") or 0)
+    return header(corner, mismatch=seed > 0, seed=max(seed, 1)) + cells_text()
 
 
 def deck(vd, t_stop_ns, corner, rref=10.0, en_rise_ns=EN_RISE_NS, probes=(), bias=IDEAL_BIAS, params=None):
@@ -103,8 +106,8 @@ def read_probes(path, names):
 
 def stop_time(frames, en_rise_ns=EN_RISE_NS):
     """End of a run that holds the given number of frames after en, with the code read 20 ns after done."""
-    # up to a cycle to the first edge that samples en, two of synchroniser, the first frame's 8 wake cycles, then 16 a frame
-    return en_rise_ns + 3 * CLOCK_NS + (8 + 16 * frames) * CLOCK_NS + 120
+    # up to a cycle to the first edge that samples en, two of synchroniser, the first frame's wake cycles, then 16 a frame
+    return en_rise_ns + 3 * CLOCK_NS + (WAKE_CYCLES + 16 * frames) * CLOCK_NS + 120
 
 
 def convert(vd, corner, workdir, frames=3, rref=10.0, en_rise_ns=EN_RISE_NS, probes=(), bias=IDEAL_BIAS, params=None):

@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .converter import CLOCK_NS, WAKE_CYCLES
 from .static import INPUTS, LSB, line_error
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -258,6 +259,14 @@ def write(build, run, out, plots):
     text.append("| port | kind | function |\n|---|---|---|")
     text.extend(f"| {name} | {kind} | {function} |" for name, kind, function in PORTS)
     text.append("")
+
+    # en taken at the next fall and synchronised over two more: busy rises at the second or third fall after en
+    first_done = (18 + WAKE_CYCLES, 19 + WAKE_CYCLES)
+    text.append(f"en is synchronised in two clock cycles, and busy rises at the second or third falling edge after en. "
+                f"The first frame after en tracks for {WAKE_CYCLES} cycles more than the others, so that its decisions "
+                f"come with the host's bias settled even where it arrives 0.8 us after en, and its done comes "
+                f"{first_done[0]} to {first_done[1]} cycles ({first_done[0] * CLOCK_NS / 1000:.2f} to "
+                f"{first_done[1] * CLOCK_NS / 1000:.2f} us) after en; each later frame takes 16 cycles.\n")
 
     text.append("## Operating conditions\n")
     text.append("| quantity | min | typ | max | unit |\n|---|---|---|---|---|")

@@ -20,16 +20,23 @@ GUARDS = [
     ("R4", "offset", FIVE, ()),
     ("R5", "abort", ("tt",), ()),
     ("R7/V2", "stress", ("ff_hot",), ()),
-    ("V1", "wake", FIVE, ()),
+    ("V1/W1", "wake", FIVE, ()),
+    ("W1", "wake_mismatch", ("ss_hot",), ()),
     ("V1", "startup", FIVE, ()),
     ("V3", "msb_step_hot", ("ss_hot", "fs_hot"), ("ibias_scale=0.8", "ibias_scale=1.2")),
 ]
+
+
+# mismatch samples of a row's samples, for the benches whose row has them
+SAMPLES = {"wake_mismatch": 2}
 
 
 def run_one(finding, bench, corner, setting=None):
     name = f"{finding.replace('/', '-')}-{bench}-{corner}" + (f"-{setting.replace('=', '')}" if setting else "")
     out = ROOT / "build" / "run" / "review" / name
     extra = ["--at", setting] if setting else []
+    if bench in SAMPLES:
+        extra += ["--samples", str(SAMPLES[bench])]
     proc = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out)] + extra,
                           cwd=ROOT, capture_output=True, text=True)
     lines = [l for l in proc.stdout.splitlines() if l.startswith(f"{bench} {corner}") or l.startswith("row ")]

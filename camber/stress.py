@@ -5,7 +5,7 @@ import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from .converter import CLOCK_NS, bench_folder, bench_netlist, front
+from .converter import CLOCK_NS, WAKE_CYCLES, bench_folder, bench_netlist, front
 from .corners import ROOT, from_environment, run_ngspice
 from .tools import one_line_errors
 from .wake import BIAS_ARRIVAL_NS, BIAS_TOLERANCE, WORST_PHASE_NS
@@ -18,12 +18,13 @@ COMPARATOR = ("preamp", "latch")
 LIMIT = 1.98
 
 # The first frame samples -1.25 V, past full scale; the input steps to +1.25 V 2.5 ns before the second frame's
-# edge 0, which comes 28 clocks after en's rise at the worst phase. After the second frame's done en falls, the
-# converter sleeps for 300 ns and wakes again.
+# edge 0, which comes 20 clocks and the wake cycles after en's rise at the worst phase (31 clocks). En falls 12.5 ns
+# after the second frame's done edge, 3 + 32 clocks and the wake cycles after en; the converter sleeps for 300 ns
+# and wakes again.
 V_START = -1.25
 V_STEP = 2.5
-STEP_NS = WORST_PHASE_NS + 28 * CLOCK_NS - 3.0
-CUT_NS = WORST_PHASE_NS + 2700.0
+STEP_NS = WORST_PHASE_NS + (20 + WAKE_CYCLES) * CLOCK_NS - 3.0
+CUT_NS = WORST_PHASE_NS + (35 + WAKE_CYCLES) * CLOCK_NS + 12.5
 BACK_NS = CUT_NS + 300.0
 STOP_NS = BACK_NS + 400.0
 

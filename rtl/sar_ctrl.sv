@@ -16,7 +16,12 @@ module sar_ctrl (
 );
 
   localparam logic [8:0] PRECHARGE = 9'b0_1111_1111;  // MSB bottom at Vrefp, the rest at 0
-  localparam logic [3:0] WAKE_CYCLES = 4'd8;
+  // Extra tracking cycles of the first frame after en. The host's bias may
+  // step on as late as 0.8 us after en, and the latch's release delay, which
+  // runs on a mirror of it, takes some 270 ns from such a step to a settled
+  // frame's length. With 11 the MSB's release comes 330 ns after the step at
+  // en's best phase, and the first done 29 to 30 cycles after en.
+  localparam logic [3:0] WAKE_CYCLES = 4'd11;
 
   logic       en_meta;
   logic       en_s;

@@ -185,16 +185,23 @@ class FirstCorrect(unittest.TestCase):
         # 12 mV x 2.1 + 2.42 mV = 27.6 mV, 11.4 steps
         self.assertEqual(wake.TOLERANCE_CODES, 11)
 
-    def test_first_code_within_tolerance(self):
-        self.assertEqual(wake.first_correct([523, 512], [1688.0, 2688.0], 512), 1688.0)
-        self.assertEqual(wake.first_correct([501, 512], [1688.0, 2688.0], 512), 1688.0)
+    def test_first_code_within_one_of_the_later_code(self):
+        self.assertEqual(wake.first_correct([513, 512], [1875.0, 2875.0], 512), 1875.0)
+        self.assertEqual(wake.first_correct([522, 523], [1875.0, 2875.0], 512), 1875.0)
 
-    def test_wrong_first_code_moves_to_the_next_frame(self):
-        self.assertEqual(wake.first_correct([524, 512], [1688.0, 2688.0], 512), 2688.0)
-        self.assertEqual(wake.first_correct([500, 513], [1688.0, 2688.0], 512), 2688.0)
+    def test_first_code_two_from_the_later_code_is_wrong(self):
+        # the case of the mismatch sample: 511 in the first frame, 513 in every later one
+        self.assertEqual(wake.first_correct([511, 513], [1875.0, 2875.0], 514), 2875.0)
+        self.assertEqual(wake.first_correct([512, 510], [1875.0, 2875.0], 512), 2875.0)
 
-    def test_stuck_converter_has_no_correct_conversion(self):
-        self.assertIsNone(wake.first_correct([512, 512], [1688.0, 2688.0], 57))
+    def test_later_code_beyond_the_offset_budget_has_no_correct_conversion(self):
+        # a converter wrong in every frame (design review, F4)
+        self.assertIsNone(wake.first_correct([512, 512], [1875.0, 2875.0], 57))
+        self.assertIsNone(wake.first_correct([524, 524], [1875.0, 2875.0], 512))
+        self.assertEqual(wake.first_correct([523, 523], [1875.0, 2875.0], 512), 1875.0)
+
+    def test_one_code_is_not_enough_to_judge(self):
+        self.assertIsNone(wake.first_correct([512], [1875.0], 512))
         self.assertIsNone(wake.first_correct([], [], 57))
 
     def test_unequal_record_is_refused(self):
@@ -210,15 +217,67 @@ class FirstCorrect(unittest.TestCase):
         self.assertAlmostEqual((wake.BEST_PHASE_NS + 0.5 - 41.75) % 62.5, 62.5 - 4.0)
 
     def test_missing_conversion_lies_a_frame_after_the_run(self):
-        # a one-frame run whose code was wrong has its first correct code no sooner than the next done
+        # a run whose codes cannot be judged has its first correct code no sooner than the next done
         self.assertEqual(wake.earliest_after([1887.5], 2007.5), 2887.5)
         self.assertEqual(wake.earliest_after([], 2007.5), 3007.5)
 
     def test_bias_at_the_port_limits(self):
-        scales = sorted(scale for _, _, scale, _ in wake.CONDITIONS)
-        self.assertEqual(sorted({duty for *_, duty in wake.CONDITIONS}), [0.45, 0.55])
+        conditions = wake.CONDITIONS.values()
+        scales = sorted(scale for _, scale, _ in conditions)
+        self.assertEqual(sorted({duty for *_, duty in conditions}), [0.45, 0.55])
         self.assertEqual((scales[0], scales[-1]), (0.8, 1.2))
         self.assertEqual(wake.BIAS_ARRIVAL_NS, 800.0)
+
+    def test_two_frames_a_run(self):
+        self.assertEqual(wake.FRAMES, 2)
+
+
+def clock_and_release(frames, release_ns, high=0.55, first_release_ns=None):
+    """A clock of 62.5 ns high for `high` of it with its falls at 41.75 + k 62.5 ns, done after the edge 15 of each
+    frame (frames of 16 falls from fall 20), and hold high from each fall until the release, `release_ns` after it
+    (`first_release_ns` in the first frame)."""
+    t = np.arange(0.0, 41.75 + (20 + 16 * frames + 2) * 62.5, 0.1)
+    phase = (t - 41.75) % 62.5
+    clk = np.where(phase >= 62.5 * (1 - high), 1.8, 0.0)
+    frame = np.floor((t - 41.75) / 62.5).astype(int)
+    delay = np.full_like(t, release_ns)
+    if first_release_ns is not None:
+        delay[frame < 20 + 16] = first_release_ns
+    hold = np.where(phase < delay, 1.8, 0.0)
+    done = np.zeros_like(t)
+    for f in range(frames):
+        k15 = 20 + 16 * f + 15
+        done[(frame == k15) & (phase > 1.0) & (phase < 60.0)] = 1.8
+    return t, clk, hold, done
+
+
+class ReleaseMargin(unittest.TestCase):
+    def test_margin_is_release_to_rise(self):
+        # the low half of 28.125 ns less a release 22.8 ns after the fall
+        t, clk, hold, done = clock_and_release(2, 22.8)
+        frames = wake.release_margins(t, clk, hold, done, 1.8)
+        self.assertEqual([len(f) for f in frames], [10, 10])
+        for margins in frames:
+            for m in margins:
+                self.assertAlmostEqual(m, 62.5 * 0.45 - 22.8, delta=0.15)
+
+    def test_late_release_in_the_first_frame_only(self):
+        t, clk, hold, done = clock_and_release(2, 22.8, first_release_ns=26.4)
+        frames = wake.release_margins(t, clk, hold, done, 1.8)
+        self.assertAlmostEqual(min(frames[0]), 62.5 * 0.45 - 26.4, delta=0.15)
+        self.assertAlmostEqual(min(frames[1]), 62.5 * 0.45 - 22.8, delta=0.15)
+        self.assertLess(min(frames[0]) / min(frames[1]), 0.9)
+
+    def test_missing_release_fails(self):
+        t, clk, hold, done = clock_and_release(1, 22.8)
+        with self.assertRaises(RuntimeError):
+            wake.release_margins(t, clk, np.zeros_like(t), done, 1.8)
+
+    def test_crossings_are_interpolated(self):
+        t = np.array([0.0, 1.0, 2.0, 3.0])
+        wave = np.array([0.0, 0.0, 1.8, 1.8])
+        self.assertAlmostEqual(wake.crossings(t, wave, 0.9, True)[0], 1.5)
+        self.assertEqual(len(wake.crossings(t, wave, 0.9, False)), 0)
 
 
 class EnToBusy(unittest.TestCase):

@@ -125,7 +125,7 @@ module tb_sar_ctrl;
       if (busy === 1'b1) begin
         in_frame = 1;
         frame_start = e;
-        extra = 8;
+        extra = 11;
         n = 0;
         wake_frames++;
       end
@@ -244,14 +244,14 @@ module tb_sar_ctrl;
     rst_n = 1'b1;
     after_edges(3, 5.0);
 
-    // WAKE: first done about 1.7 us after en
+    // WAKE: first done about 1.85 us after en
     v_in = 300.25;
     en = 1'b1;
     t_en = $realtime;
     @(posedge done);
     $display("wake: first done %0.1f ns after en (%0.1f cycles)", $realtime - t_en, ($realtime - t_en) / PERIOD);
-    if ($realtime - t_en > 1700.0) fail("first done later than 1.7 us after en");
-    if ($realtime - t_en < 1600.0) fail("first done earlier than a wake-counted frame allows");
+    if ($realtime - t_en > 1887.5) fail("first done later than 30 cycles after en");
+    if ($realtime - t_en < 1787.5) fail("first done earlier than a wake-counted frame allows");
 
     // SWEEP: every code, both ends and beyond full scale
     for (int c = 0; c < 1024; c++) next_inputs.push_back(c - 512 + 0.5);

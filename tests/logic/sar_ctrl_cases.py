@@ -19,7 +19,7 @@ PRECHARGE = 0b0_1111_1111
 COMMON_MODE = 0.6
 FULL_SCALE = 1.2 * 512 / 496  # V differential, Vrefp times 512 units over Cs
 WAKE_LIMIT_NS = 2000.0
-WAKE_CYCLES = 8
+WAKE_CYCLES = 11
 TRACK_CYCLES = 3
 OUTPUTS = ("trk", "rst", "holdb", "aon", "pdrv", "ndrv", "code", "done", "busy")
 
@@ -261,7 +261,7 @@ async def over_range(dut):
 
 @cocotb.test(timeout_time=100, timeout_unit="us")
 async def wake(dut):
-    """First frame after en tracks 8 cycles more and its right code comes within 2 us of en."""
+    """First frame after en tracks 11 cycles more and its right code comes within 2 us of en."""
     bench = await started(dut)
     # en 1 ns after a falling edge is missed there and taken a whole cycle later: the worst phase
     for phase_ns, vd in ((1.0, mid_code(57)), (31.25, mid_code(512)), (61.0, mid_code(966))):

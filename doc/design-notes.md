@@ -96,7 +96,7 @@ An earlier crossing run found the preamplifier's tail at 40.2 uA at ff, 1.98 V, 
 - **Offset bench over the CPU budget.** At trtol=1 and reltol=1e-4, with three ramps of 72 edges in all and a lone latch beside the comparator, one sample took 62 s of CPU at ff_hot, and the row's 250 samples would have taken some 230 CPU minutes of a CI run that must stay under 200 (a CI run on a clean clone, stopped). The bench now finds the rising trip with a coarse ramp of 12 edges of 4 mV and a fine one of 0.25 mV, and leaves the latch's memory to the latch bench and the lone latch's offset out: with an 18-edge fine ramp, 16.5 s a sample at ff_hot and the same trip within the 0.25 mV step on the sample we compared (-1.125 against -1.1875 mV, seed 3, `python3 -m camber.run`).
 - **Offset trips read before the latch evaluated.** With the latch's clock delay, the coarse ramp moves up to 1 mV between a clock edge and the evaluation, so a trip read at the edge lay above the fine ramp's range, and 8 of 250 samples printed no offset (a CI run on a clean clone, stopped). The bench now reads the ramp where the latch's resetb falls; 11 of 250 samples still found no trip (CI run of commit 290ac91), because the fine ramp started 4.25 mV under a trip read on a ramp that moves while x follows it through 300 ohm and 9.5 pF. The fine ramp now runs 26 edges from 6 mV under the coarse trip's edge, and the six failed samples we reran all found their trip (`python3 -m camber.run`, seeds 4, 9 and 12 at ss_hot, 16 and 20 at ff_hot, 33 at fs_hot).
 - **Offset bench still over the CPU budget.** With the coarse and fine ramps, 38 edges a sample, the CI run of commit ec1f194 took 213.2 CPU minutes against 200, and the offset row's 250 samples, some 20 s each, were its largest share. The bench now searches for the trip as the converter does: from the third edge, each decision moves the input 16 mV against it, halving each edge, so 11 decisions bring the input within 0.016 mV of the trip, and the input is settled, not moving, when the latch evaluates. On seed 3 it agrees with the two ramps within their 0.125 mV half step at four corners (-1.512 against -1.453 mV at tt, -1.634 against -1.581 at ss_cold, -1.233 against -1.143 at ff_hot, -1.353 against -1.289 at fs_hot; `python3 -m camber.run`), and takes 5.8 to 8.6 s of CPU a sample against 14.8 to 16.9 s. The search, like the converter, decides with the last decision of either sign behind it, so the figure holds the latch's memory as the converter sees it. The CI run of commit 7d5c2fa took 142.5 CPU minutes, and read an offset of -4.59 to +4.82 mV over the five corners.
-- **Wake bench with a bias better than the port allows (Design review, case V1).** The bench's bias rose with en, so the comparator was settled long before the first decision. The bench now steps the host's current from zero to its tolerance's low end, 8 uA, 0.8 us after en rises, at the synchroniser's worst and best phases, and 12 uA at the best phase; the clock runs high for 45 % of its period at the worst phase and 55 % at the best. Each run ends after the first frame: a wrong first code already puts the first correct conversion a frame later, past the row's 2 us, and the bench then reports that frame's done time. On the comparator of commit 109d53e it reads 2.6879 us at ss_cold, with first codes 512, 640 and 767 for inputs at codes 57, 512 and 966 at the worst phase (`signoff sim`, wake).
+- **Wake bench with a bias better than the port allows (Design review, case V1).** The bench's bias rose with en, so the comparator was settled long before the first decision. The bench now steps the host's current from zero to its tolerance's low end, 8 uA, 0.8 us after en rises, at the synchroniser's worst and best phases, and 12 uA at the best phase; the clock runs high for 45 % of its period at the worst phase and 55 % at the best. Each run now holds two frames, and a first code more than 1 from the second frame's is wrong, which puts the first correct conversion a frame later, past the row's 2 us (see the note on the first frame after a late bias, under Controller and co-simulation). On the comparator of commit 109d53e it reads 2.6879 us at ss_cold, with first codes 512, 640 and 767 for inputs at codes 57, 512 and 966 at the worst phase (`signoff sim`, wake).
 - **Stress bench of the front end alone (Design review, case V2).** The stress bench took the front end out of the converter with phases from ideal timing, and measured neither the comparator nor a wake. It now runs the whole converter with the controller, through a wake and two frames, -1.25 V in the first and +1.25 V in the second, at the bias's high end (12 uA) both with en and 0.8 us late, and takes |Vgs|, |Vgd| and |Vds| of every transistor of the bootstraps, hold_sw, top_reset, the 18 drivers, the preamplifier and the latch, 289 in all. On the cells of commit 109d53e it read 149 of 289 over 1.98 V at ff_hot: latch 2.649 V (55 of 60, worst the ramp sources), preamplifier 2.203 V (28 of 75, worst the tail units), bootstrap 2.053 V, drivers 2.025 V, top_reset 2.022 V, hold_sw 2.019 V, and x's lowest -0.116 V (`signoff sim`, stress, ff_hot).
 - **Sign-off near its CPU budget again.** Clean-clone CI runs read 155.9 and 192.8 CPU minutes against 200, before the wake bench went to nine runs a corner. One corner of every bench, multiplied by its rows' corners, combinations, samples and faults, came to 147 CPU minutes of benches on this machine (`signoff sim`, user plus sys): the whole-converter runs 107 of them, wake alone 42 (half of it the rerun of fault abort_flag_kept_from_idle at five corners), the offset row's 250 samples 21, the track bench 3.3. A converter run took about 4 Newton iterations a timepoint with ngspice's default Sparse solver, and the track bench stepped at most 0.1 ns, its print step, as no maximum was given. The converter, abort, power and model block runs now use KLU, the abort bench a 2 ns maximum step (its figures unchanged at tt and ss_cold), the track bench KLU and a 2 ns step (98.7 to 16.7 s at ss_hot, both residuals within 3e-7 LSB of the 0.1 ns ones), and the offset bench searches 9 steps from 4 mV around the preamplifier's own offset instead of 11 from 16 mV around zero, to the same 0.016 mV (within 0.03 mV a sample over 10 samples at tt and ff_hot, 5.1 to 4.5 s a sample). KLU alone moved the powerdown current at ff_hot by -0.8 %, so that bench keeps the Sparse solver. The planted abort slip reran the wake row at five corners, 45 converter runs; the abort bench now reads its first code where the wake frame must have loaded it, so the slip moves abort_next to 346 LSB in one run at tt (signoff sim on a patched copy), where it had voided the run. The CI run of commit 8cbaff1 on a clean clone took 137.6 CPU minutes, with the stress bench's whole converter, the start-up row and msb_step_hot's two bias ends added.
 - **A longer step flipped marginal decisions.** A 2 ns maximum step in the converter runs cut their iterations by a quarter and kept every code at tt, but at fs_hot the msb_step_hot bench read 966 for +1.1 V at 12 uA, where 0.25, 0.5, 1 and 1.5 ns steps read 965, and at 8 uA a 1 ns step read 57 and 966 at the two full-scale ends where 0.25 and 0.5 ns steps read 58 and 965, which took that combination's error from 0.515 to 0.0735 LSB (converter runs of that bench's deck, and signoff sim). The full-scale ends sit within a tenth of a code of a transition there, so the converter benches keep their 0.5 ns step.
@@ -107,6 +107,7 @@ An earlier crossing run found the preamplifier's tail at 40.2 uA at ff, 1.98 V, 
 ## Controller and co-simulation
 
 - **Benches drove and loaded the blocks with inverters of their own.** The tracking, switch and stress benches drove phases and bits through a two-inverter stand-in of 0.42/0.84 and 1/2 um at 0.15 um, while the controller's output buffer is 0.65/1 and 2.6/4 um at 0.18 um; the comparator benches and the converter's unused latch output were loaded with a 0.42/0.84 um inverter, while the controller's receiver on cmp is 0.65/1 um at 0.18 um. Each deck carried its own copy. The receiver and the buffer now live in one file of their own, which the co-simulation wrapper and every such bench include, so a bench drives and loads a block as the converter does. The stronger edge showed the discharge-midpoint kick above. With the receiver as its load the latch bench resolves 3 mV in 2.13 ns at ss_cold (2.11 ns before), and with the real buffer the 256-unit bit settles in 19.2 ns at ss_cold (19.1 ns before) (latch and switch benches, `python3 -m camber.run`, ss_cold).
+- **First frame decided before a late bias settled.** With eight wake cycles the MSB's release came some 140 ns after a bias step at 0.8 us (en's best phase), when the latch's release delay, which runs on a mirror of ibias, took 26.4 ns against a settled frame's 22.5 to 22.8 ns: the equalizer let go 1.7 ns before the deciding rise instead of 5.3 ns, so the preamplifier had that long to amplify x before the latch decided, and the latch's own offset moved the MSB's trip (ss_hot, 8 uA, clock high 55 %, a converter run of the wake bench's deck). The wake row did not see it: it had no mismatch and took a first code within 11 of the ideal as correct. A mismatch sample read 511 in the first frame and 513 in the second at +6 mV, and the first frame's least release margin read 0.33 of the second's (signoff sim, wake_mismatch and wake at ss_hot, on a copy with eight cycles). The controller now counts 11 wake cycles, so the MSB's release comes 330 ns after such a step. The first frame's least margin is 0.982 to 1.001 of the second frame's over the five corners and three host conditions, every first code equals the second frame's, and the first done comes 1.875 us after en at the worst phase (signoff sim, wake); the mismatch samples read 513 and 515 in both frames (signoff sim, wake_mismatch). The gain at the MSB's decision is 5.49 against the second frame's 5.52 at ss_hot, 6.14 against 6.15 at fs_hot and 9.80 against 9.94 at ss_cold (probed converter runs, mid-scale, 8 uA, clock high 55 %).
 - **Abort seen one cycle late.** Acting on the second synchroniser flop alone, an en fall just after edge 13 reached the controller only at edge 0, so that frame raised done on a decision made without bias. Start, abort and the fall of busy now use both synchroniser flops (en_s and en_meta). An en pulse shorter than about a cycle therefore starts no frame.
 - **d_cosim hung on a 34-bit output vector.** ngspice 45's Icarus shim passes at most 32 bits a port. The wrapper has one input vector and two output vectors (drive and status), flat on the SPICE side.
 - **Reset missed at time zero.** With rst_n low from the start, the asynchronous reset saw no edge and the outputs stayed unknown until the first clock. The testbench and the converter benches drive rst_n from low to high after the clock runs; the controller's port description asks the host for a reset pulse.
