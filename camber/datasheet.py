@@ -43,7 +43,8 @@ PORTS = [
     ("ibias", "analog in", "10 uA +-20 % into the cell, settled at most 0.8 us after en rises and on while en or busy is high"),
     ("clk", "digital in", "16 MHz, high for 45 to 55 % of the period, 16 cycles a conversion"),
     ("rst_n", "digital in", "asynchronous reset, low active"),
-    ("en", "digital in", "enable, synchronised inside; a frame in flight finishes; must be driven, as the analog blocks' enable is en or busy"),
+    ("en", "digital in", "enable, synchronised inside; a frame in which en falls ends without done, and code keeps its "
+     "last value; must be driven, as the analog blocks' enable is en or busy"),
     ("code[9:0]", "digital out", "result, offset binary, held until the next done"),
     ("done", "digital out", "one cycle high when code is new"),
     ("busy", "digital out", "high while frames run; keep the bias on while it is high"),
@@ -76,8 +77,8 @@ CHANGES = [
      "the channel converts in short bursts and sleeps between them; the preamplifier's static current is most of "
      "the analog power, so it and its bias run only while en or busy is high."),
     ("the 1.8 V supply",
-     "SKY130's core devices run at 1.8 V; the reference is 1.2 V so that every switch and driver stays within the "
-     "devices' 1.98 V limit with the input past full scale."),
+     "SKY130's core devices run at 1.8 V, and the reference is 1.2 V. With the input past full scale the front end "
+     "passes the devices' 1.98 V limit at ff_hot, as the open items give."),
     ("bottom-plate sampling on a separate Cs with x near ground",
      "the array's top plates are reset to vss and released before the input switch opens, so the sampling instant's "
      "charge injection does not depend on the input, and x stays between about 0 and 0.6 V through the conversion."),
