@@ -12,7 +12,9 @@ from .tools import need_tools
 
 CLOCK_NS = 62.5
 CLOCK_FALL_NS = 41.75  # the bench clock's first fall through mid-supply, where the controller samples en
-EN_RISE_NS = 200.0
+# en rises 34 ns after rst_n is high and 29 ns before the clock's second fall, which takes it; the converter sleeps at
+# its operating point until then, and every nanosecond of a run costs about the same CPU
+EN_RISE_NS = 75.0
 CODE_BITS = [f"code{i}" for i in range(9, -1, -1)]
 WAKE_CYCLES = 11  # the controller's extra tracking cycles in the first frame after en (rtl/sar_ctrl.sv)
 
@@ -106,8 +108,9 @@ def read_probes(path, names):
 
 def stop_time(frames, en_rise_ns=EN_RISE_NS):
     """End of a run that holds the given number of frames after en, with the code read 20 ns after done."""
-    # up to a cycle to the first edge that samples en, two of synchroniser, the first frame's wake cycles, then 16 a frame
-    return en_rise_ns + 3 * CLOCK_NS + (WAKE_CYCLES + 16 * frames) * CLOCK_NS + 120
+    # up to a cycle to the first edge that samples en, two of synchroniser, the first frame's wake cycles, then 16 a
+    # frame; done rises some 2 ns after its edge and read_codes reads the code 20 ns after done
+    return en_rise_ns + 3 * CLOCK_NS + (WAKE_CYCLES + 16 * frames) * CLOCK_NS + 40
 
 
 def convert(vd, corner, workdir, frames=3, rref=10.0, en_rise_ns=EN_RISE_NS, probes=(), bias=IDEAL_BIAS, params=None):
@@ -121,10 +124,17 @@ def run_folder(folder, vd):
     return Path(folder) / f"vd{vd:+.5f}"
 
 
+def run_workers():
+    """ngspice runs a bench may keep going at once. Sign-off already runs as many benches, corners and samples at once
+    as the machine has cores, so under it each bench runs one at a time: runs beyond the cores share them and cost
+    some 40 % more CPU each (16 copies of one converter run on 8 cores against 8). By hand, six; CAMBER_JOBS sets it."""
+    return int(os.environ.get("CAMBER_JOBS") or (1 if os.environ.get("SIGNOFF_HEADER") else 6))
+
+
 def convert_many(inputs, corner, folder, frames=3, rref=10.0, workers=None, en_rise_ns=EN_RISE_NS, probes=(), bias=IDEAL_BIAS,
                  params=None):
     """One run a DC input, each in its own folder, run side by side."""
-    workers = workers or min(len(inputs), int(os.environ.get("CAMBER_JOBS", "6")))
+    workers = workers or min(len(inputs), run_workers())
     # a missing tool, kit or array is refused once, before any run starts
     need_tools("ngspice")
     deck(inputs[0], 0, corner)

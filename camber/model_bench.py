@@ -16,7 +16,7 @@ from model.comparator import Comparator
 from model.converter import Converter
 from model.frame import CLOCK, LOW_HALF, Settling, Tracking
 
-from .converter import bench_folder
+from .converter import bench_folder, run_workers
 from .corners import ROOT, from_environment, header, resolve_or_report, run_ngspice
 from .run import EXTRACTED, cells_text
 from .tools import Missing, one_line_errors
@@ -204,7 +204,7 @@ def fit(corner, folder, with_noise=True, references=REFERENCES, jobs=None):
 
     with_noise=False leaves out the noise run and the mismatch: the array is the netlist's own.
     """
-    jobs = jobs or int(os.environ.get("CAMBER_JOBS", "2"))
+    jobs = jobs or min(2, run_workers())
     folder = Path(folder)
     with ThreadPoolExecutor(max(1, min(jobs, 2))) as pool:
         runs = {"trip": pool.submit(trip, corner, folder)}

@@ -5,7 +5,7 @@ import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from .converter import CLOCK_NS, WAKE_CYCLES, bench_folder, bench_netlist, front
+from .converter import CLOCK_NS, WAKE_CYCLES, bench_folder, bench_netlist, front, run_workers
 from .corners import ROOT, from_environment, run_ngspice
 from .tools import one_line_errors
 from .wake import BIAS_ARRIVAL_NS, BIAS_TOLERANCE, WORST_PHASE_NS
@@ -123,7 +123,7 @@ def main():
         return 2
     rows = devices()
     folder = bench_folder(corner, "stress") / "stress"
-    with ThreadPoolExecutor(len(CONDITIONS)) as pool:
+    with ThreadPoolExecutor(min(len(CONDITIONS), run_workers())) as pool:
         jobs = [pool.submit(run_ngspice, stress_deck(corner, bias, kept, rows, STOP_NS), folder / label)
                 for label, bias, kept in CONDITIONS]
         logs = [job.result() for job in jobs]

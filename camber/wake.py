@@ -18,11 +18,12 @@ FRAMES = 2
 FRAME_NS = 16 * CLOCK_NS
 DECISIONS = 10
 
-# en starts to rise half a nanosecond after the clock falls through mid-supply and crosses it 1 ns after
-# the clock: the controller misses it at that edge and takes it one clock later, the synchroniser's worst phase.
-# At the best phase en is through mid-supply 4 ns before the edge, and busy rises a clock sooner.
-WORST_PHASE_NS = CLOCK_FALL_NS + 3 * CLOCK_NS + 0.5
-BEST_PHASE_NS = CLOCK_FALL_NS + 3 * CLOCK_NS - 4.5
+# en starts to rise half a nanosecond after the clock's second fall through mid-supply, 63 ns after rst_n is high,
+# and crosses it 1 ns after the clock: the controller misses it at that edge and takes it one clock later, the
+# synchroniser's worst phase. At the best phase en is through mid-supply
+# 4 ns before the edge, and busy rises a clock sooner.
+WORST_PHASE_NS = CLOCK_FALL_NS + CLOCK_NS + 0.5
+BEST_PHASE_NS = CLOCK_FALL_NS + CLOCK_NS - 4.5
 
 # The port allows the host's bias to be settled as late as 0.8 us after en and 20 % off its 10 uA. The bench
 # gives it as a step at that limit, the latest a settled bias can come: nothing reaches ibias before it.
