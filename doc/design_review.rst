@@ -157,12 +157,13 @@ construction, with no figure to judge).
      - The wake bench could pass a converter that is wrong in every frame:
        one input on a code edge, judged only against a later frame.
      - high
-     - The first code is judged against the ideal transfer within 11 codes
-       (the offset budget plus 1 LSB) at three mid-code inputs (codes 57, 512
-       and 966), with en raised 1 ns after a falling edge, the synchroniser's
-       worst phase.
+     - At three mid-code inputs (codes 57, 512 and 966) the second frame's
+       code must lie within 11 codes of the ideal transfer (the offset budget
+       plus 1 LSB), and a first code within 1 of it is correct; en rises at
+       the synchroniser's worst and best phases.
      - row wake at five corners
-     - first correct code at most 1.6879 us (limit 2 us)
+     - first correct code at most 1.8753 us (limit 2 us; CI run of commit
+       0b2e5a3)
      - met
    * - F5
      - The static fit accepted an inverted or halved transfer.
@@ -425,8 +426,8 @@ construction, with no figure to judge).
      - row wake at five corners (three inputs under each of the three
        conditions); row startup_settle at five corners (the loop with no
        bias at all)
-     - wake 1.6879 us at ss_cold (1.6877 us at tt), startup_settle
-       596.5 ns at ss_hot (CI run of commit 8cbaff1)
+     - wake 1.8753 us at tt, ss_hot and ss_cold, startup_settle 596.5 ns
+       at ss_hot (CI run of commit 0b2e5a3)
      - met
    * - V2
      - At ff_hot with +1.25 V in, 86 of the comparator's 135 devices passed
@@ -571,3 +572,11 @@ construction, with no figure to judge).
      - (comment)
      - none
      - kept
+   * - W1
+     - A bias stepped on at 0.8 us left the MSB decision 1.7 ns of release
+       margin, not 5.3; a mismatch sample read 511, then 513.
+     - high
+     - Eleven wake cycles.
+     - rows wake_margin, wake_mismatch
+     - 0.9871, 1.8176 us (CI run 0b2e5a3)
+     - met
