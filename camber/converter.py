@@ -62,7 +62,7 @@ def front(corner):
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if head and netlist:
         return f".include {head}\n.include {netlist}\n"
-    # by hand, SIGNOFF_SEED draws the mismatch sample that sign-off's sample of that number draws
+    # outside sign-off, SIGNOFF_SEED draws the mismatch sample that sign-off's sample of that number draws
     seed = int(os.environ.get("SIGNOFF_SEED") or 0)
     return header(corner, mismatch=seed > 0, seed=max(seed, 1)) + cells_text()
 
@@ -127,7 +127,8 @@ def run_folder(folder, vd):
 def run_workers():
     """ngspice runs a bench may keep going at once. Sign-off already runs as many benches, corners and samples at once
     as the machine has cores, so under it each bench runs one at a time: runs beyond the cores share them and cost
-    some 40 % more CPU each (16 copies of one converter run on 8 cores against 8). By hand, six; CAMBER_JOBS sets it."""
+    some 40 % more CPU each (16 copies of one converter run on 8 cores against 8). Outside sign-off, six; CAMBER_JOBS
+    sets it."""
     return int(os.environ.get("CAMBER_JOBS") or (1 if os.environ.get("SIGNOFF_HEADER") else 6))
 
 
