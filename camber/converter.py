@@ -146,5 +146,5 @@ def convert_many(inputs, corner, folder, frames=3, rref=10.0, workers=None, en_r
 
 
 def bench_folder(corner, bench):
-    """Sign-off's run folder for a command bench, or build/run/BENCH-CORNER when run by hand."""
+    """Sign-off's run folder for a command bench, or build/run/BENCH-CORNER when run outside sign-off."""
     return Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "run" / f"{bench}-{corner['name']}"))

@@ -70,7 +70,7 @@ def resolve_or_report(corner="tt", vdd=None, temp=None, note="", rescap=None):
 
 
 def from_environment():
-    """The corner that sign-off sets for a command bench (tt when run by hand)."""
+    """The corner that sign-off sets for a command bench (tt when run outside sign-off)."""
     return resolve_or_report(os.environ.get("SIGNOFF_CORNER", "tt"), os.environ.get("SIGNOFF_VDD"), os.environ.get("SIGNOFF_TEMP"))
 
 

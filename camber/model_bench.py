@@ -48,7 +48,7 @@ class BlockRunError(RuntimeError):
 
 
 def front(corner):
-    """Models and cells: sign-off's header and netlist files, or the corner's models and every cell when run by hand."""
+    """Models and cells: sign-off's header and netlist files, or the corner's models and every cell when run outside sign-off."""
     head, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if head and netlist:
         return f".include {head}\n.include {netlist}\n"
@@ -177,7 +177,7 @@ def noise(corner, folder):
 
 
 def array_netlist():
-    """Text that holds the array's subcircuit: sign-off's netlist, or the extracted core of make core by hand."""
+    """Text that holds the array's subcircuit: sign-off's netlist, or the extracted core of make core outside sign-off."""
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if netlist:
         path = Path(netlist)
@@ -204,7 +204,7 @@ def fit(corner, folder, with_noise=True, references=REFERENCES, jobs=None):
 
     with_noise=False leaves out the noise run and the mismatch: the array is the netlist's own.
     """
-    jobs = jobs or min(2, run_workers())
+    jobs = jobs or run_workers()
     folder = Path(folder)
     with ThreadPoolExecutor(max(1, min(jobs, 2))) as pool:
         runs = {"trip": pool.submit(trip, corner, folder)}
@@ -350,7 +350,7 @@ def run(corner, folder, wanted=("sndr", "inl"), show_sources=False, plot=None):
 @one_line_errors
 def main(argv=None):
     ap = argparse.ArgumentParser(description="fit the model at a corner and print its figures and parameters")
-    ap.add_argument("--corner", help="by hand: a corner of the specification (default: sign-off's, else tt)")
+    ap.add_argument("--corner", help="outside sign-off: a corner of the specification (default: sign-off's, else tt)")
     ap.add_argument("--vdd")
     ap.add_argument("--temp")
     ap.add_argument("--record", choices=("all", "sndr", "inl", "none"), default="all")
