@@ -46,7 +46,7 @@ We keep here each failure we met while building the converter, with its cause an
 
 - **Comparator devices over 1.98 V at ff_hot (design review, V2; open after three attempts).** On the whole-converter stress bench the comparator read 2.649 V before this work (latch 55 of 60 devices over, preamplifier 28 of 75).
   1. The preamplifier's start-up holds its tail up until the host's bias comes, so the tail no longer passes vss at wake (-0.185 V before, +0.129 V after), and the reference peaks at 1.981 V (2.022 V before).
-  2. The latch's ramp sources drive the ramp directly, its tail carries a MIM capacitor, a bleed holds the mirror's gate at wake, and the output latch lost its series stacks. The latch's worst fell from 2.649 to 2.048 V (the designer's probe of every latch node, ff_hot).
+  2. The latch's ramp sources drive the ramp directly, its tail carries a MIM capacitor, a bleed holds the mirror's gate at wake, and the output latch lost its series stacks. The latch's worst fell from 2.649 to 2.048 V (a converter run probing every latch node, ff_hot).
   3. A stiffer clock inverter and weaker sense pull-ups in the latch moved the overshoot to hold (2.048 V) and sense_rb (2.041 V) and were not kept.
   The latch's review then found the ramp still pulled to -75 mV at the first low half after wake, and the mirror's gate at 2.04 V until the first fall, because the bleed's NMOS switch passed nothing above 1.3 to 1.5 V (Design review, cases K1 and K2). The switch is now a PMOS on en's complement: bias_p peaks at 1.980 V and is at 1.56 V 40 ns after aon rises, the ramp dips to -20 mV at the first low half, and the release comes 12.4 to 12.8 ns after each fall with 31 ns to the next rise (a converter run at ff_hot, 12 uA with en, +0.3 V in, code 635 against 636); the ramp sources read 2.021 V (2.055 V before; stress bench). The stress bench now reads 2.048 V for the comparator at ff_hot, 74 of 148 devices over (`signoff sim`, stress). What remains is the overshoot of logic nodes at their edges, at most 75 mV, in the latch's clock gate, ramp, held, set and decision nodes and in the preamplifier's enable inverter; aon itself, the controller's line, dips 22 mV under vss at en's rise. Holding every one under 1.98 V needs each gate's edge rate set against the node it couples into, gate by gate, and the controller's lines entering the blocks without their overshoot. The devices stand in `signoff/pending` with their figures.
 
@@ -99,7 +99,7 @@ An earlier crossing run found the preamplifier's tail at 40.2 uA at ff, 1.98 V, 
 - **Wake bench with a bias better than the port allows (Design review, case V1).** The bench's bias rose with en, so the comparator was settled long before the first decision. The bench now steps the host's current from zero to its tolerance's low end, 8 uA, 0.8 us after en rises, at the synchroniser's worst and best phases, and 12 uA at the best phase; the clock runs high for 45 % of its period at the worst phase and 55 % at the best. Each run now holds two frames, and a first code more than 1 from the second frame's is wrong, which puts the first correct conversion a frame later, past the row's 2 us (see the note on the first frame after a late bias, under Controller and co-simulation). On the comparator of commit 109d53e it reads 2.6879 us at ss_cold, with first codes 512, 640 and 767 for inputs at codes 57, 512 and 966 at the worst phase (`signoff sim`, wake).
 - **Stress bench of the front end alone (Design review, case V2).** The stress bench took the front end out of the converter with phases from ideal timing, and measured neither the comparator nor a wake. It now runs the whole converter with the controller, through a wake and two frames, -1.25 V in the first and +1.25 V in the second, at the bias's high end (12 uA) both with en and 0.8 us late, and takes |Vgs|, |Vgd| and |Vds| of every transistor of the bootstraps, hold_sw, top_reset, the 18 drivers, the preamplifier and the latch, 289 in all. On the cells of commit 109d53e it read 149 of 289 over 1.98 V at ff_hot: latch 2.649 V (55 of 60, worst the ramp sources), preamplifier 2.203 V (28 of 75, worst the tail units), bootstrap 2.053 V, drivers 2.025 V, top_reset 2.022 V, hold_sw 2.019 V, and x's lowest -0.116 V (`signoff sim`, stress, ff_hot).
 - **Sign-off near its CPU budget again.** Clean-clone CI runs read 155.9 and 192.8 CPU minutes against 200, before the wake bench went to nine runs a corner. One corner of every bench, multiplied by its rows' corners, combinations, samples and faults, came to 147 CPU minutes of benches on this machine (`signoff sim`, user plus sys): the whole-converter runs 107 of them, wake alone 42 (half of it the rerun of fault abort_flag_kept_from_idle at five corners), the offset row's 250 samples 21, the track bench 3.3. A converter run took about 4 Newton iterations a timepoint with ngspice's default Sparse solver, and the track bench stepped at most 0.1 ns, its print step, as no maximum was given. The converter, abort, power and model block runs now use KLU, the abort bench a 2 ns maximum step (its figures unchanged at tt and ss_cold), the track bench KLU and a 2 ns step (98.7 to 16.7 s at ss_hot, both residuals within 3e-7 LSB of the 0.1 ns ones), and the offset bench searches 9 steps from 4 mV around the preamplifier's own offset instead of 11 from 16 mV around zero, to the same 0.016 mV (within 0.03 mV a sample over 10 samples at tt and ff_hot, 5.1 to 4.5 s a sample). KLU alone moved the powerdown current at ff_hot by -0.8 %, so that bench keeps the Sparse solver. The planted abort slip reran the wake row at five corners, 45 converter runs; the abort bench now reads its first code where the wake frame must have loaded it, so the slip moves abort_next to 346 LSB in one run at tt (signoff sim on a patched copy), where it had voided the run. The CI run of commit 8cbaff1 on a clean clone took 137.6 CPU minutes, with the stress bench's whole converter, the start-up row and msb_step_hot's two bias ends added.
-- **Sign-off over its CPU budget with two-frame wake runs.** With the wake bench at two frames and 11 wake cycles the CI run of commit 525e3fd on a clean clone took 241.1 CPU minutes against 200 (`time bash .ci/run`, this machine). Sign-off runs eight jobs at once on eight cores, and each command bench kept up to six ngspice runs going beside them, so the load read 14 to 17; sixteen copies of one converter run on eight cores took 54 to 58 s of CPU each where eight copies took 38 to 42 s, the same as one alone. Under sign-off each bench now runs its ngspice runs one at a time (six by hand, CAMBER_JOBS to choose), the converter runs stop 40 ns after the latest done their phase allows rather than 120 ns, and en rises at 75 ns rather than 200 ns, as the converter sleeps at its operating point until then and each nanosecond of a run costs about the same. The CI run of commit 0b2e5a3 took 146.8 CPU minutes and 22.6 minutes of wall time; every row read as in the run of commit 525e3fd but three: the comparator's stress 2.0461 V against 2.0482 V and x's lowest -0.1154 V against -0.1155 V at ff_hot, and the first frame's release margin 0.9871 (tt) against 0.9821 (ss_cold) of the second frame's.
+- **Sign-off over its CPU budget with two-frame wake runs.** With the wake bench at two frames and 11 wake cycles the CI run of commit 525e3fd on a clean clone took 241.1 CPU minutes against 200 (`time bash .ci/run`, this machine). Sign-off runs eight jobs at once on eight cores, and each command bench kept up to six ngspice runs going beside them, so the load read 14 to 17; sixteen copies of one converter run on eight cores took 54 to 58 s of CPU each where eight copies took 38 to 42 s, the same as one alone. Under sign-off each bench now runs its ngspice runs one at a time (six outside sign-off, CAMBER_JOBS to choose), the converter runs stop 40 ns after the latest done their phase allows rather than 120 ns, and en rises at 75 ns rather than 200 ns, as the converter sleeps at its operating point until then and each nanosecond of a run costs about the same. The CI run of commit 0b2e5a3 took 146.8 CPU minutes and 22.6 minutes of wall time; every row read as in the run of commit 525e3fd but three: the comparator's stress 2.0461 V against 2.0482 V and x's lowest -0.1154 V against -0.1155 V at ff_hot, and the first frame's release margin 0.9871 (tt) against 0.9821 (ss_cold) of the second frame's.
 - **A longer step flipped marginal decisions.** A 2 ns maximum step in the converter runs cut their iterations by a quarter and kept every code at tt, but at fs_hot the msb_step_hot bench read 966 for +1.1 V at 12 uA, where 0.25, 0.5, 1 and 1.5 ns steps read 965, and at 8 uA a 1 ns step read 57 and 966 at the two full-scale ends where 0.25 and 0.5 ns steps read 58 and 965, which took that combination's error from 0.515 to 0.0735 LSB (converter runs of that bench's deck, and signoff sim). The full-scale ends sit within a tenth of a code of a transition there, so the converter benches keep their 0.5 ns step.
 - **Wake codes that follow round-off.** Before the host's bias settles, the first frame's decisions are taken by a comparator whose bias network is still leaving its floating state, so its codes follow the solver's round-off: at tt, best phase, 12 uA, -1.1 V, the first code read 57 with Sparse at 0.25, 0.5 and 2 ns steps and with KLU at 1 ns, 768 with KLU at 0.5 ns and 256 with KLU at 2 ns (converter runs of the wake bench's deck). The row's figure, the latest first correct conversion, stays where the late bias puts it (2.6877 us at tt, 2.6879 us at ss_cold, with Sparse at 0.5 ns and with KLU at 2 ns), but a single input whose first frame comes out right by chance can change. With the preamplifier's start-up the bias network no longer floats at the first decision, and every first code is exact (wake bench, five corners).
 - **Wake phase check too loose.** The wake bench first required busy to lag en by 1.5 clocks, which the best phase also passes. busy rises three falling edges after en at the worst phase, so the check now asks for 2.5 clocks (wake bench, tt, 187 ns).
