@@ -11,7 +11,7 @@ E6 for the comparator's equalizer, D1 to D5 for its clock delay, G1 to G5 for th
 P1 to P3 for the preamplifier's start-up, K1 to K4 for the latch's changes against device stress), and the
 review of the complete converter (V1 to V10 in the camber-sar design review of the plan, section Review of the
 complete converter; V4, V6, V7, V9 and V10 belong to the controller's sleep, its LVS and the datasheet, and are
-not built yet). The first two reviews worked their cases by hand; the later ones ran benches of their own.
+not built yet). The first two reviews worked their cases on paper, with no bench; the later ones ran benches of their own.
 
 "Covered by" names the run that guards the case: a row of the project's own
 configuration (``signoff/camber-sar.toml``) or of the specification runs in CI;

@@ -63,7 +63,7 @@ def ideal_array(units_p, units_n, unit_ff=10.0):
 
 
 def expected_error(units_p, units_n):
-    """The deck's figure worked by hand: bits over their own side's total, one LSB from all eighteen."""
+    """The deck's figure worked out in the test itself: bits over their own side's total, one LSB from all eighteen."""
     total_p = 496 + 1 + sum(units_p)
     total_n = 496 + 1 + sum(units_n)
     weight_p = np.array(units_p) / total_p

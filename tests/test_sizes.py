@@ -15,7 +15,7 @@ class GeneratedFiles(unittest.TestCase):
 
 class BenchCopies(unittest.TestCase):
     def test_bench_copies_match_their_cells(self):
-        # a bench's copy of a cell's sizes is written by make size; a cell edited by hand must be copied again
+        # a bench's copy of a cell's sizes is written by make size; a cell edited outside make size must be copied again
         for bench, (cell, names) in BENCH_COPIES.items():
             cell_values = cell_params((ROOT / "spice" / f"{cell}.spice").read_text())
             bench_text = (ROOT / bench).read_text()

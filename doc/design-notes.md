@@ -130,7 +130,7 @@ An earlier crossing run found the preamplifier's tail at 40.2 uA at ff, 1.98 V, 
 - **The comparator's trip does not move with its common mode.** The trip searched at 0.14, 0.24, 0.34 and 0.44 V reads the same value within one 16 uV search step (-0.0118 mV at tt, +0.0125 mV at ss_hot). The model keeps the four points. Its noise is known at 0.14 and 0.3 V, from the noise bench's two common modes, and is held constant beyond them.
 - **The preamplifier's input capacitance is smaller than the first estimate.** The model's AC probe reads 190.9 fF on each input at tt, against the 0.5 to 0.7 pF of the design review (section Review of the first circuits, F7). The tracking and stress benches carry the preamplifier itself, so their figures already hold the true load.
 - **The model misses a compression of the ends at fs_hot.** In the CI run of commit 4c7edce the transistors gave 58 and 965 at -1.1 and +1.1 V at fs_hot, where the noise-free model and every other corner give 57 and 966, so the agree row reads 1 LSB there, at its limit. Both inputs lie two thirds of a code from the edge they crossed, so the full scale at fs_hot is some 0.15 % short of the model's, symmetric about mid-scale. The model takes the hold step's settling from hold_sw's on-resistance, not from a run of its own, and the hold switch's PMOS is slow at fs_hot; this is the first cause to look at. The static row, which removes gain, reads 0.325 LSB there.
-- **By hand, the model fitted the schematic array.** In a clean clone `make sndr` read 60.45 dB at tt, where the model bench of the CI run read 60.19 dB at tt: with no extracted core in build/, the fit had taken the array's schematic, which carries no wiring capacitance. `make model`, `make sndr` and `make inl` now build and extract the core first, and the bench refuses to run by hand without it. `make sndr` in the clean clone then read 60.19 dB.
+- **Outside sign-off, the model fitted the schematic array.** In a clean clone `make sndr` read 60.45 dB at tt, where the model bench of the CI run read 60.19 dB at tt: with no extracted core in build/, the fit had taken the array's schematic, which carries no wiring capacitance. `make model`, `make sndr` and `make inl` now build and extract the core first, and the bench refuses to run outside sign-off without it. `make sndr` in the clean clone then read 60.19 dB.
 
 ## Sizing
 
@@ -138,4 +138,4 @@ An earlier crossing run found the preamplifier's tail at 40.2 uA at ff, 1.98 V, 
 - **Driver settling after sizing.** `make size` halved the MSB driver from the hand-chosen 4/20 um to 1/13.5 um. The 256-unit bit now settles to 1/4 LSB in 19.1 ns at ss_cold against 25 ns (switch bench), and the overshoot it gave the other bottom plates fell, which lowered the drivers' worst stress from 2.16 V to 2.09 V (stress bench, ff_hot, before and after `make size`).
 - **Pair mismatch from an area law.** `make size` first took the pair's width from one Pelgrom coefficient (10.9 mV um), which promised 1.15 mV of threshold sigma for 60/1.5 um. Seeded samples of the kit disagree: 1.65 mV over 48 seeds (1.92 mV over 24 seeds of a separate deck), because the kit's mismatch does not follow one area law over width and length. `make tables` now draws a mismatch table of pfet_01v8_lvt pairs over 48 seeds, and `make size` takes the narrowest pair under 1.73 mV, which leaves 1 mV rss of the preamplifier's 2 mV budget for the loads and sources. It is still 60/1.5 um. The offset bench reads a preamplifier-only sigma of 1.5 mV over the 50 samples of the CI run.
 - **Load width from the wrong table.** The load rule read the pair's gm/ID from the 1 um table, not the pair's own 1.5 um one, and set a gain of 8. It gave 1.5 um loads, and the headroom bench at ff_hot then read a gain of 5.15 and a pair margin of 47 mV at x = 0.14 V. The rule now uses the 1.5 um table, and it takes the widest load that still gives a gain of 7 at tt, because the load's width also sets the pair's drain headroom. That gives 2 um again (gain 5.41 and 74 mV margin at ff_hot, headroom bench).
-- **Latch pair from an area law, and a hand copy in the noise bench.** The latch's input pair and tail were chosen by hand, the pair as 5/1 um from an area law, and the noise bench carried its own copy of those four sizes, which nothing kept in step. `make tables` now draws a second mismatch table, of pfet_01v8_lvt pairs at l = 1 um over the same 48 seeds, and `make size` sizes the latch: the narrowest pair from which every wider one stays under 7 mV (4/1 um, 6.06 mV; the table is not monotonic, 3 um reads 9.64 mV and 6 um 6.65 mV), and a tail whose drop at ss_cold is a tenth of the pair's overdrive (4.5 um, from 4). The preamplifier's pair is chosen by the same rule and stays 60/1.5 um. `make size` also writes the noise bench's copy, and a unit test fails when the copy and the cell differ. After the change the latch bench at ss_cold resolves 3 mV in 2.11 ns (2.02 ns before), the offset bench at tt reads a latch-only sigma of 5.69 mV and a total of -5.12 to +5.12 mV at 3 sigma over 50 samples (signoff sim before the CI run; the clean-clone CI run of the tracking-bench commit read the same: 5.70 mV latch-only, -5.12 to +5.12 mV total, 0.212 mV noise, 0.38 LSB), the noise bench at ss_hot 0.212 mV, and the static bench at tt is unchanged at 0.38 LSB.
+- **Latch pair from an area law, and a copy in the noise bench.** The latch's input pair and tail were typed into the cell rather than taken from a table, the pair as 5/1 um from an area law, and the noise bench carried its own copy of those four sizes, which nothing kept in step. `make tables` now draws a second mismatch table, of pfet_01v8_lvt pairs at l = 1 um over the same 48 seeds, and `make size` sizes the latch: the narrowest pair from which every wider one stays under 7 mV (4/1 um, 6.06 mV; the table is not monotonic, 3 um reads 9.64 mV and 6 um 6.65 mV), and a tail whose drop at ss_cold is a tenth of the pair's overdrive (4.5 um, from 4). The preamplifier's pair is chosen by the same rule and stays 60/1.5 um. `make size` also writes the noise bench's copy, and a unit test fails when the copy and the cell differ. After the change the latch bench at ss_cold resolves 3 mV in 2.11 ns (2.02 ns before), the offset bench at tt reads a latch-only sigma of 5.69 mV and a total of -5.12 to +5.12 mV at 3 sigma over 50 samples (signoff sim before the CI run; the clean-clone CI run of the tracking-bench commit read the same: 5.70 mV latch-only, -5.12 to +5.12 mV total, 0.212 mV noise, 0.38 LSB), the noise bench at ss_hot 0.212 mV, and the static bench at tt is unchanged at 0.38 LSB.
